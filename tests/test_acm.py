@@ -341,3 +341,43 @@ def test_weak_inversion_gate():
     assert gmid.weak_inversion_gate(vgs, current, 1e-12 * math.exp(12.5)) == pytest.approx(0.5, abs=1e-4)
     with pytest.raises(gmid.TableError):
         gmid.weak_inversion_gate(vgs, current, 1e3)
+
+
+# OWN BIAS OF EACH ROLE
+TYPED_ROLES = {"pair": {"isq_a": 1e-6, "n": 1.25, "vth_v": 0.5}, "tail": {"isq_a": 6e-7, "n": 1.25, "vth_v": 0.5},
+               "switch": {"isq_a": 6e-7, "n": 1.25, "vth_v": 0.45}}
+SS_COLD = {"process": "ss", "vdd": 1.2, "temp": 0.0}
+
+
+@pytest.mark.parametrize("tail_ua, tail_top", [(48, acm.BIAS_SPAN), (1600, 0.023538 * 10.2526)])
+def test_own_bias_known_answer(tail_ua, tail_top):
+    # The pair's gate is 1200 mV, so its VP is (1.2 - 0.5) / 1.25 = 560 mV,
+    # and the switch's is (1.2 - 0.45) / 1.25 = 600 mV. The 4.0/0.15 tail is
+    # at if = 3 with 48 uA (VP = 0, so the narrowest span) and at if = 100
+    # with 1600 uA (VP = UT F(100) = 241 mV at 0 C). Each side of 24 uA is two
+    # fingers of 12 uA.
+    measured = acm.read_sa_op(CASES / "sa_op_figures.txt")
+    measured["i_tail_ua"] = tail_ua
+    windows, spans = acm.own_bias(TYPED_ROLES, acm.read_sizes(CASE_CELL), SS_COLD, measured)
+    assert acm.ROLES == ("pair", "tail", "switch")
+    assert windows[0] == pytest.approx((6e-6, 24e-6))
+    assert windows[1] == pytest.approx((tail_ua * 0.5e-6, tail_ua * 2e-6))
+    assert windows[2] == pytest.approx(windows[1])
+    assert spans[0] == pytest.approx((0.0, 0.56))
+    assert spans[1] == pytest.approx((0.0, tail_top), abs=2e-4)
+    assert spans[2] == pytest.approx((0.0, 0.60))
+
+
+def test_own_bias_keeps_the_narrowest_span_below_the_bulk():
+    measured = acm.read_sa_op(CASES / "sa_op_figures.txt")
+    measured["rbl_sae_mv"] = 400
+    windows, spans = acm.own_bias(TYPED_ROLES, acm.read_sizes(CASE_CELL), SS_COLD, measured)
+    assert spans[0] == (0.0, acm.BIAS_SPAN)
+
+
+@pytest.mark.parametrize("name", ["i_tail_ua", "side_op_ua"])
+def test_own_bias_rejects_a_current_that_is_not_positive(name):
+    measured = acm.read_sa_op(CASES / "sa_op_figures.txt")
+    measured[name] = 0.0
+    with pytest.raises(acm.ModelError):
+        acm.own_bias(TYPED_ROLES, acm.read_sizes(CASE_CELL), SS_COLD, measured)

@@ -21,6 +21,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SOLVER_STEPS = 80
 ROLES = ("pair", "tail", "switch")
 SWITCH_VDS = 0.1   # V, the switch's drop at sae, where DIBL at L = 0.15 sets its threshold
+BIAS_WINDOW = 2.0  # I_S is fitted over currents within this factor of the device's own at sae
+BIAS_SPAN = 0.15   # V, the narrowest VP span of a slope, about seven gate steps of the pinch-off sweep
+BIAS_PASSES = 3
 SA_OP_FIGURES = "sa_op_figures.txt"   # written by benches/sa_op.sp in its run folder
 SA_OP_NAMES = ("i_tail_ua", "side_op_ua", "side_onset_ua", "vd_mv", "rbl_sae_mv", "rbl_onset_mv", "sae_op_mv",
                "vs_margin_mv", "vd_margin_mv")
@@ -235,6 +238,27 @@ def sense_amplifier(roles, sizes, corner, tail_current, vd, current_mismatch, ga
 
 
 # AGAINST SA_OP
+def own_bias(roles, sizes, corner, measured):
+    """Current window (A) of each role's I_S fit and VP span (V) of its
+    slope, in the order of ROLES, at sa_op's instant: the pair at its own
+    finger current and gate, the switch at the tail current and sae, and the
+    tail at its current with its source at the bulk."""
+    ut = gmid.thermal_voltage(corner["temp"])
+    tail_current = measured["i_tail_ua"] * 1e-6
+    finger_current = measured["side_op_ua"] * 1e-6 / sizes["fingers"]
+    if not (tail_current > 0 and finger_current > 0):
+        raise ModelError("the tail and pair currents at sae must be positive")
+    _, tail_w, tail_l = sizes["tail"]
+    tail_level = inversion_level(tail_current, roles["tail"]["isq_a"], tail_w, tail_l)
+    pinchoff = {"pair": (measured["rbl_sae_mv"] * 1e-3 - roles["pair"]["vth_v"]) / roles["pair"]["n"],
+                "tail": ut * uccm(tail_level),
+                "switch": (measured["sae_op_mv"] * 1e-3 - roles["switch"]["vth_v"]) / roles["switch"]["n"]}
+    currents = {"pair": finger_current, "tail": tail_current, "switch": tail_current}
+    windows = [(currents[role] / BIAS_WINDOW, currents[role] * BIAS_WINDOW) for role in ROLES]
+    spans = [(0.0, max(pinchoff[role], BIAS_SPAN)) for role in ROLES]
+    return windows, spans
+
+
 def read_sa_op(path):
     """The figures that sa_op writes for this check, one 'name value' a line."""
     path = Path(path)
@@ -290,14 +314,26 @@ def against_sa_op(tables, cell):
     # so its gm/ID sweep is taken at its own small VDS.
     if tables is None:
         devices = [sizes[role] for role in ROLES]
-        found = gmid.device_acm(corner, folder / "acm", devices, drains=[gmid.VDS, gmid.VDS, SWITCH_VDS])
+        drains = [gmid.VDS, gmid.VDS, SWITCH_VDS]
         source = f"the sweeps in {folder / 'acm'}"
+        sweeps = gmid.device_sweeps(corner, folder / "acm", devices, drains)
+        found = gmid.swept_parameters(*sweeps, devices, drains, corner["temp"])
+
+        # The short tail and switch do not follow one long-channel gm/ID curve
+        # (I_S read from gm/ID rises four- to fivefold from 5 to 100 uA), and n
+        # falls as VP rises. Each role is therefore fitted again at its own
+        # current and pinch-off voltage at sae.
+        for _ in range(BIAS_PASSES):
+            roles = {role: checked_parameters(entry, f"{source}, {role}") for role, entry in zip(ROLES, found)}
+            windows, spans = own_bias(roles, sizes, corner, measured)
+            found = gmid.swept_parameters(*sweeps, devices, drains, corner["temp"], windows, spans)
         roles = {role: checked_parameters(entry, f"{source}, {role}") for role, entry in zip(ROLES, found)}
-        shift = {"acm_switch_shift_mv": found[ROLES.index("switch")]["vth_shift_v"] * 1e3}
+        extra = {"acm_switch_shift_mv": found[ROLES.index("switch")]["vth_shift_v"] * 1e3,
+                 "acm_n_tail": roles["tail"]["n"], "acm_isq_tail_na": roles["tail"]["isq_a"] * 1e9}
     else:
         source = Path(tables) / f"acm_{name}.json"
         roles = role_parameters(read_parameters(source), sizes, source)
-        shift = {}
+        extra = {}
 
     # Each margin is taken at sa_op's own instant and levels: the tail's when
     # the pair carries 80 % of the tail current, the pair's at latch onset.
@@ -320,7 +356,7 @@ def against_sa_op(tables, cell):
         "acm_vd_margin_mv": at_onset["vd_margin_mv"],
         "acm_vs_error_mv": at_op["vs_margin_mv"] - measured["vs_margin_mv"],
         "acm_vd_error_mv": at_onset["vd_margin_mv"] - measured["vd_margin_mv"],
-        **shift,
+        **extra,
     }
 
 

@@ -182,6 +182,8 @@ def held_slope_fit(vgs, current, w, l, temp_c, n, window):
     the currents in window (A), and Vth at ID = 3 I_S."""
     vgs = np.asarray(vgs, float)
     current = np.asarray(current, float)
+    if not 0 < window[0] < window[1]:
+        raise TableError(f"current window {window[0]:.3g} to {window[1]:.3g} A is empty or not positive")
     ut = thermal_voltage(temp_c)
     ratio = gm_over_id(vgs, current)
     inside = (current > window[0]) & (current < window[1]) & (ratio > 0)
@@ -439,15 +441,22 @@ def split_pinchoff(data):
     return grid[0, :, 0], gates, currents
 
 
-def device_parameters(vgs, currents, pinchoff, devices, temp_c):
-    """ACM parameters of each device in order: I_SQ and Vth from gm/ID, n from the pinch-off sweep."""
+def device_parameters(vgs, currents, pinchoff, devices, temp_c, windows=None, spans=None):
+    """ACM parameters of each device in order: I_SQ and Vth from gm/ID, n from
+    the pinch-off sweep. windows gives a device's I_S fit its own currents (A)
+    and spans its slope its own VP range (V); None keeps the defaults."""
     source, gates, pinched = pinchoff
+    windows = [None] * len(devices) if windows is None else list(windows)
+    spans = [None] * len(devices) if spans is None else list(spans)
+    if len(windows) != len(devices) or len(spans) != len(devices):
+        raise TableError(f"{len(devices)} devices but {len(windows)} current windows and {len(spans)} VP spans")
     found = []
     for index, (device, w, l) in enumerate(devices):
         current = np.maximum(currents[:, index], 1e-15)
         keep = vgs > 0.05
         free = fitted = extract_acm(vgs[keep], current[keep], w, l, temp_c)
-        window = [level * free["isq_a"] * w / l for level in SLOPE_FIT_RANGE]
+        window = windows[index] or [level * free["isq_a"] * w / l for level in SLOPE_FIT_RANGE]
+        span = spans[index] or PINCHOFF_RANGE
 
         # I_S is fitted again with n held at the pinch-off slope, over the
         # currents where the free fit puts moderate inversion, and the slope
@@ -455,11 +464,12 @@ def device_parameters(vgs, currents, pinchoff, devices, temp_c):
         # current, so a few passes settle both.
         for _ in range(SLOPE_PASSES):
             target = PINCHOFF_LEVEL * fitted["isq_a"] * w / l
-            slope, vt0 = pinchoff_slope(gates, pinchoff_voltages(source, pinched[index], target))
+            slope, vt0 = pinchoff_slope(gates, pinchoff_voltages(source, pinched[index], target), span)
             fitted = held_slope_fit(vgs[keep], current[keep], w, l, temp_c, slope, window)
         found.append({"isq_a": fitted["isq_a"], "n": slope, "vth_v": fitted["vth_v"], "w_um": w,
                       "n_gmid": round(free["n"], 4), "isq_gmid_a": free["isq_a"], "vt0_pinchoff_v": round(vt0, 4),
-                      "fit_error_pct": round(fitted["fit_error_pct"], 1)})
+                      "fit_error_pct": round(fitted["fit_error_pct"], 1), "window_a": [float(x) for x in window],
+                      "span_v": [float(x) for x in span]})
     return found
 
 
@@ -482,11 +492,11 @@ def simulate_corner(name, corner, run_folder):
     return data, pinchoff, printed_values(log)
 
 
-def device_acm(corner, folder, devices, drains=None):
-    """ACM parameters of a few devices at their own sizes at one corner, in
-    order, from a deck of their sweeps alone. Where drains gives a device a
-    VDS other than VDS, its Vth is moved by the shift of its weak-inversion
-    gate voltage between the two (DIBL); I_S and n stay those of saturation."""
+def device_sweeps(corner, folder, devices, drains=None):
+    """gm/ID and pinch-off sweeps of a few devices at their own sizes at one
+    corner, from a deck of their own: VGS, the currents (a column for each
+    device at VDS, then one for each device that drains moves off VDS) and the
+    pinch-off grid."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     write_init(folder)
@@ -503,8 +513,19 @@ def device_acm(corner, folder, devices, drains=None):
     run_ngspice(deck, folder)
     data = read_sweep(folder / "sweep.dat", 1 + len(swept))
     pinchoff = split_pinchoff(read_sweep(folder / "pinchoff.dat", 2 + len(devices)))
-    vgs, currents = data[:, 0], np.maximum(np.abs(data[:, 1:]), 1e-15)
-    found = device_parameters(vgs, currents[:, :len(devices)], pinchoff, devices, corner["temp"])
+    return data[:, 0], np.maximum(np.abs(data[:, 1:]), 1e-15), pinchoff
+
+
+def swept_parameters(vgs, currents, pinchoff, devices, drains, temp_c, windows=None, spans=None):
+    """ACM parameters of the devices of device_sweeps, in order. Where drains
+    gives a device a VDS other than VDS, its Vth is moved by the shift of its
+    weak-inversion gate voltage between the two (DIBL); I_S and n stay those
+    of saturation."""
+    drains = drains or [VDS] * len(devices)
+    moved = [index for index, drain in enumerate(drains) if drain != VDS]
+    if len(drains) != len(devices) or currents.ndim != 2 or currents.shape[1] != len(devices) + len(moved):
+        raise TableError(f"{len(devices)} devices, {len(drains)} drains and {currents.shape} currents do not match")
+    found = device_parameters(vgs, currents[:, :len(devices)], pinchoff, devices, temp_c, windows, spans)
     for column, index in enumerate(moved, len(devices)):
         _, w, l = devices[index]
         target = DIBL_LEVEL * found[index]["isq_gmid_a"] * w / l
