@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import acm  # noqa: E402
 import gmid  # noqa: E402
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff/sram.limits.toml"
@@ -119,21 +120,8 @@ def curved_pinchoff_grid(n0, bend, vt0, isq, temp_c=27.0, w=2.0, l=0.5):
     gates = np.arange(0.0, 1.8001, 0.025)
     source = np.arange(0.0, 1.0001, 0.005)
     pinch = (-n0 + np.sqrt(n0 * n0 + 4 * bend * (gates - vt0))) / (2 * bend)
-    currents = np.array([[isq * w / l * level_at((vp - vs) / ut) for vs in source] for vp in pinch])
+    currents = np.array([[isq * w / l * acm.uccm_inverse((vp - vs) / ut) for vs in source] for vp in pinch])
     return source, gates, currents
-
-
-def level_at(potential):
-    # F(i) = sqrt(1 + i) - 2 + ln(sqrt(1 + i) - 1), solved by bisection on s = sqrt(1 + i) - 1
-    low, high = 1e-30, 1e4
-    for _ in range(120):
-        middle = math.sqrt(low * high) if high / low > 4 else 0.5 * (low + high)
-        if middle - 1.0 + math.log(middle) > potential:
-            high = middle
-        else:
-            low = middle
-    s = 0.5 * (low + high)
-    return s * s + 2 * s
 
 
 def test_device_parameters_use_their_own_span_and_window():
