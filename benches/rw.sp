@@ -7,10 +7,10 @@ nakvel_sram16x16 address test: one-hot word to each row, all rows read back
 * Most of the array is idle in any cycle, so device bypass cuts the load
 * time by about 45 % with the same time points and figures.
 .option bypass=1
-* Trapezoidal integration rang on q and on the supply currents between
-* large steps: with it the access time at ss_cold read 8 % and the read
-* energy 6 % away from a run with a 50 ps step. Gear with the stimulus's
-* step guard in the read windows agrees within 0.2 % (doc/design-notes.md).
+* Trapezoidal integration rang on q between large steps, so the address
+* test integrates with gear as the march does. It counts errors only, so its
+* stimulus carries no step guard, and the access time it prints is coarser
+* than the march's and holds no row.
 .option method=gear
 vphase phase 0 0
 

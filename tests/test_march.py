@@ -287,3 +287,14 @@ def test_step_guard_covers_each_timed_read():
     text = march.stimulus(cycles, [0] * march.ROWS, True, "test")
     assert "vstep_guard step_guard 0 pwl(" in text
     assert f"{march.edge_ns(timed[0]) + 0.3:.3f}n 0" in text
+
+
+def test_error_counting_stimuli_carry_no_step_guard():
+    cycles, preset = march.onehot_program()
+    assert any(cycle.timed for cycle in cycles)
+    assert "step_guard" not in march.stimulus(cycles, preset, False, "test", step_guard=False)
+    assert "vstep_guard step_guard 0 pwl(" in march.stimulus(cycles, preset, False, "test")
+    benches = ROOT / "benches"
+    for name in ("rw_stimulus.sp", "first_read_stimulus.sp"):
+        assert "step_guard" not in (benches / name).read_text()
+    assert "vstep_guard" in (benches / "march_stimulus.sp").read_text()

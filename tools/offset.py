@@ -43,6 +43,9 @@ OTHER_COLUMNS = 15            # colperiph instances sharing vbn and sae, as in t
 OTHER_SPLIT_V = 0.2           # their bitlines part by this in both reads, so they decide firmly
 STEP_WINDOW_S = 2e-9          # vbn is watched this long after sae starts to rise
 BIAS_PROBES = ("v(vbn)", "v(sae)")
+# Bounding the step to 50 ps instead of 10 ps moved six ff_hot samples by
+# 0.4 mV at most, under the search's resolution, and ran 2.6 times faster.
+COLUMN_TRAN = "10p 25n 0 50p"
 
 
 class OffsetError(Exception):
@@ -508,7 +511,7 @@ def bench(choice, keep=None):
     if keep is not None:
         deck.write_text(mismatch_only(deck.read_text(), set()))
     probes = ["v(q)", *BIAS_PROBES, *(AMPLIFIER_OUTPUTS if lean else ())]
-    sampler = Sampler(deck, folder, "10p 25n", probes, histories[0][1])
+    sampler = Sampler(deck, folder, COLUMN_TRAN, probes, histories[0][1])
     offsets, seconds = measure(sampler, start, histories)
     figures = {}
     if len(offsets) > 1:
