@@ -379,3 +379,37 @@ reduction) as the body-effect slope, and put the pair's source about
 100 mV below sa_op at ss_cold. n is now the slope of gate voltage against
 pinch-off voltage from a sweep of each device at its own size, 1.19 for the
 pair at every corner, where sa_op's 1 + gmbs/gm gives 1.17 to 1.19.
+
+## Tail headroom model 30 mV off at sf_cold
+
+tools/acm.py put the tail's headroom 30.5 mV above sa_op's at sf_cold. The
+8.0/0.15 tail's I_S had been fitted over 43 to 430 uA while the tail carries
+19 uA at sae, and a short device's I_S from gm/ID moves several-fold with
+current (12 to 102 nA a square from 2 to 160 uA in a DC sweep at sa_op's
+bias). Its n had been averaged over VP up to 0.7 V while the tail works with
+its source at the bulk. Each device is now fitted within a factor of 2 of its
+own current and with n up to its own pinch-off voltage, and the error is
+7.6 mV at sf_cold (doc/sense_amp.md has the table).
+
+## Sign-off run time
+
+The clean-clone CI run of 2026-12-26 took 75 minutes. A whole-macro run
+holds about 4.1 GB, because the kit's continuous models copy their model
+cards into every device instance (1 MB each, measured on 500 bare nfets), so
+at most five run side by side on this machine, and the march alone is two
+waves of ten runs of about 12 minutes. We cut the work around it:
+
+- The offset reads are bounded to 50 ps instead of 10 ps. Six samples at
+  ff_hot moved by 0.07 to 0.43 mV, under the search's 1 mV resolution, and
+  a sample took 5.6 to 9.7 s instead of 15 to 28 s (`signoff sim
+  signoff/sram.toml offset --corner ff_hot --samples 6`, both bounds).
+- The address test and the first reads count errors at the sample point,
+  so their stimuli carry no step guard. The address test at tt went from
+  10,217 to 6,705 time points and the first reads from 3,463 to 2,776, with
+  the same errors and a vbn error of -1.7 mV at tt.
+- The drawn column's sign-off runs on three cores beside the macro's five.
+
+A 0.2 ns guard in the march saved 18 to 20 % of its time points but moved
+the split at tt by 1.6 %, and a 50 ps bound in the column bench saved a
+third of its time but moved the clock-to-enable delay by 1.5 %. We kept
+both benches as they were.

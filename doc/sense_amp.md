@@ -179,23 +179,37 @@ the measured levels are used and not vdd. The switch runs in triode at about
 to 43 mV, acm_switch_shift_mv). The rows acm_source_agreement and
 acm_drain_agreement hold the differences within 20 mV.
 
-Each row is from the same sa_op run as above (`signoff sim
-signoff/sram.toml sa_op --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
---samples 0 -j 5`, 2026-12-25):
+The 0.15 um tail and switch do not follow one long-channel gm/ID curve. At
+sf_cold the I_S that gm/ID gives for the 8.0/0.15 tail rises from 12 to
+102 nA a square between 2 and 160 uA, and the pinch-off slope falls from
+about 1.17 near VP = 0 to 1.13 over 0 to 0.7 V. The post script therefore
+fits each device at its own bias at sae: I_S over currents within a factor
+of 2 of the device's own (the pair at its finger current, the tail and the
+switch at the tail current), and n from VP = 0 up to the device's own
+pinch-off voltage, never over less than 0.15 V. The fit is repeated three
+times on the one sweep, because the tail's pinch-off voltage depends on its
+inversion level.
 
-| corner | n, pair | ACM vs_margin_mv | sa_op vs_margin_mv | error (mV) | ACM vd_margin_mv | sa_op vd_margin_mv | error (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.192 | 256.2 | 247.0 | +9.2 | 72.7 | 80.6 | -7.8 |
-| ss_cold | 1.192 | 74.0 | 54.3 | +19.7 | 17.9 | 29.2 | -11.3 |
-| ff_hot | 1.192 | 276.5 | 286.0 | -9.5 | 115.9 | 118.9 | -3.0 |
-| sf_cold | 1.192 | 153.4 | 122.9 | +30.5 | 20.9 | 30.0 | -9.1 |
-| fs_hot | 1.192 | 66.1 | 60.7 | +5.4 | 15.3 | 25.2 | -9.9 |
+Each row below is from sa_op on the extracted column (`signoff sim
+signoff/sram.toml sa_op --corner C`, one run a corner, 2026-12-26). The
+first error column is the earlier fit, with I_S taken from 3 to 30 times a
+free fit's I_S and n over 0 to 0.7 V for every device; the second is the
+fit at each device's own bias.
 
-The drain margin agrees within 12 mV at every corner. The source margin
-misses its 20 mV agreement at sf_cold (+30.5 mV) and stays on the pending
-list. There the tail's inversion level from I_S is about half of sa_op's
-from gm/ID, so its VDSsat comes out lower, and the model puts the tail node
-about 15 mV high.
+| corner | vs error, earlier fit (mV) | vs error (mV) | vd error, earlier fit (mV) | vd error (mV) |
+|---|---|---|---|---|
+| tt | +9.2 | +6.7 | -7.8 | -4.8 |
+| ss_cold | +19.7 | +5.9 | -11.3 | -6.0 |
+| ff_hot | -9.5 | -1.8 | -3.0 | -2.5 |
+| sf_cold | +30.5 | +7.6 | -9.1 | -6.1 |
+| fs_hot | +5.4 | -3.8 | -9.9 | -3.2 |
+
+Both margins now agree within 8 mV at every corner. At sf_cold the earlier
+fit took the tail's I_S from 43 to 430 uA while the tail carries 19 uA, so
+its inversion level came out at about half of sa_op's and its VDSsat 16 mV
+low. What remains there is on the switch. sae is still rising at sa_op's
+instant, so the switch drops 4.7 mV more than a DC operating point at the
+same voltages gives, and a DC model cannot follow that.
 
 The first cut's bias, a pfet switched fully on into the diode, ran the tail
 from 40 uA (sf_cold) to 303 uA (ff_hot), the pair from if = 15 to 65, and
