@@ -112,7 +112,27 @@ with 40 samples at each corner on the extracted netlist:
 | sf_cold | -11.31 | 13.09 |
 | fs_hot | -10.72 | 13.30 |
 
-Every corner also meets the 20 mV stretch row. The same run's offset bench
+Every corner also meets the 20 mV stretch row. The schematic of the same
+circuit gives a wider spread (`signoff sim signoff/sram.toml offset
+--schematic --samples 40`, 2026-12-26, with the offset reads bounded to
+50 ps):
+
+| Corner | sigma, extracted (mV) | sigma, schematic (mV) | schematic mean - 3 sigma (mV) | schematic mean + 3 sigma (mV) |
+|---|---|---|---|---|
+| tt | 3.97 | 6.00 | -18.9 | 17.1 |
+| ss_cold | 3.85 | 5.38 | -16.9 | 15.4 |
+| ff_hot | 4.34 | 6.65 | -21.3 | 18.6 |
+| sf_cold | 4.07 | 5.30 | -16.6 | 15.2 |
+| fs_hot | 4.00 | 5.84 | -18.3 | 16.8 |
+
+The schematic meets the 30 mV row everywhere and misses the 20 mV stretch
+row at ff_hot. The devices and their sizes are the same in both netlists,
+so the difference lies in the wiring. The extraction loads outp and outn,
+and capacitance there delays the latch's onset (doc/design-notes.md, on the
+drain margin), which gives the pair more gain ahead of the latch nfets'
+mismatch. We have not separated that from other causes with a run.
+
+The same run's offset bench
 gave the first read 5 ns and the second 8 ns of sae; with 3 and 5 ns, slow
 mismatch samples at the 1.2 V corners had not finished deciding, and 17 of
 200 runs gave no value.

@@ -23,7 +23,10 @@ benches and a 10-sample offset run, for example at the first crossing
 
 The runs below were made by those commands with `-j 2` and without
 first_read, because the sign-off run had the machine's memory at the time.
-The whole-macro first-read bench has not been run at the crossings.
+first_read ran later at every crossing, alone (`signoff sim
+signoff/sram.toml first_read --corner C --at ... --samples 0`, 2026-12-26),
+and so did sa_op again after tools/acm.py came to fit each device at its own
+bias, which changed only the two ACM rows.
 
 ## Results
 
@@ -38,16 +41,19 @@ The whole-macro first-read bench has not been run at the crossings.
 | tail headroom, mV (sa_source_margin) | at least 50 | 229.4 | 93.1 | 85.9 | 80.9 |
 | pair saturation margin, mV (sa_drain_margin) | at least 50 | 79.8 | 51.5 | **29.7** | **18.0** |
 | pair inversion level (sa_inversion) | 6 to 25 | **25.16** | 10.1 | 12.3 | 9.8 |
-| ACM source margin less sa_op's, mV | -20 to 20 | 17.0 | 13.5 | 16.5 | 6.3 |
-| ACM drain margin less sa_op's, mV | -20 to 20 | -7.3 | -10.6 | -11.4 | -9.7 |
+| ACM source margin less sa_op's, mV | -20 to 20 | 16.2 | 0.9 | 0.5 | -1.2 |
+| ACM drain margin less sa_op's, mV | -20 to 20 | -6.6 | -4.4 | -5.5 | -3.4 |
 | input hold margin, ns (input_hold) | at least 0.3 | 0.68 | 0.90 | 1.25 | 1.75 |
 | qualifier lead, ns (qualifier_settle) | at least 0.3 | 7.60 | 6.55 | 5.36 | 4.21 |
 | launch failures (launch_failures) | 0 | 0 | 0 | 0 | 0 |
 | offset, mean - 3 sigma and mean + 3 sigma of 10 samples, mV | 30 | -8.8, 8.7 | -4.5, 12.1 | -5.5, 11.4 | -5.0, 12.3 |
 | step on vbn, mV (bias_step) | at most 20 | 12.5 | 10.9 | 7.3 | 8.2 |
+| first reads, bit errors (first_read_errors) | 0 | 0 | 0 | 0 | 0 |
+| vbn at those reads against settled, mV (first_read_bias) | within 10 | 2.5 | -1.3 | 0.5 | 1.0 |
+| access time of those reads, ns | | 1.94 | 2.73 | 3.79 | 4.15 |
 
-With the wire loads at the opposite extreme (column, sa_op, input_timing
-and offset; snm has no wire load):
+With the wire loads at the opposite extreme (column, sa_op, input_timing,
+first_read and offset; snm has no wire load):
 
 | figure (row) | limit | ss, cwire 0.85 | ff, cwire 1.15 |
 |---|---|---|---|
@@ -58,13 +64,16 @@ and offset; snm has no wire load):
 | tail headroom, mV (sa_source_margin) | at least 50 | 58.6 | 284.9 |
 | pair saturation margin, mV (sa_drain_margin) | at least 50 | **39.1** | 101.6 |
 | pair inversion level (sa_inversion) | 6 to 25 | 11.3 | 24.3 |
-| ACM source margin less sa_op's, mV | -20 to 20 | 19.3 | -6.6 |
-| ACM drain margin less sa_op's, mV | -20 to 20 | -11.4 | -2.1 |
+| ACM source margin less sa_op's, mV | -20 to 20 | 5.9 | 0.6 |
+| ACM drain margin less sa_op's, mV | -20 to 20 | -6.4 | -2.5 |
 | input hold margin, ns (input_hold) | at least 0.3 | 2.92 | 0.39 |
 | qualifier lead, ns (qualifier_settle) | at least 0.3 | 1.71 | 8.41 |
 | launch failures (launch_failures) | 0 | 0 | 0 |
 | offset, mean - 3 sigma and mean + 3 sigma of 10 samples, mV | 30 | -5.0, 11.5 | -8.9, 9.0 |
 | step on vbn, mV (bias_step) | at most 20 | 7.4 | 16.9 |
+| first reads, bit errors (first_read_errors) | 0 | 0 | 0 |
+| vbn at those reads against settled, mV (first_read_bias) | within 10 | -3.5 | 3.5 |
+| access time of those reads, ns | | 5.14 | 1.40 |
 
 Four figures miss their rows, shown in bold:
 

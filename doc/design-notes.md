@@ -296,6 +296,36 @@ use a switched poly-resistor string into a diode instead, which keeps the
 pair between if = 8 and 24 over the corners but is not a specific-current
 reference.
 
+## Self-cascode specific-current reference settled too slowly
+
+A second attempt used the self-cascode (SCM) reference of Camacho-Galeano,
+Galup-Montoro and Schneider, built from the pair's own 2.0/0.5 unit, with
+self-cascode pfet mirror units at L = 0.15 and a start-up kick. In DC it
+held the pair near if = 10 to 15 at the five corners and 12 to 14 at the
+crossings, against 8 to 23 with the string. It was not adopted, and
+cells/sa_bias.py is unchanged:
+
+- With its branches near 1 uA the loop settled from zero in 19 to 47 ns
+  (to 5 %, from en), against a 10 ns high phase, and no sizing within about
+  7 uA of supply current was found that settles inside one.
+- Holding the core's state through the low phase failed both ways. Switches
+  in the supply paths let charge move between the nodes, so each enable
+  restarted with a 16 uA peak. Switches on the gate nodes let the pfet gate
+  fall below ground while off, and reconnecting shared its charge.
+- Started from a floating standby state at ss_cold, the core crept up at
+  about 4 % of its current for 150 ns, as in the first attempt.
+- pfet mirrors at L = 0.5 needed 0.87 to 1.11 V of gate drive at 1 uA and
+  left the PTAT device in triode at sf_cold; plain 2.0/0.15 copies moved
+  their ratio from 0.82 to 1.16 between 1.2 and 1.6 V.
+
+These were schematic runs of scratch decks made directly with ngspice on
+2026-12-26, not sign-off benches. They also showed that the 1.0/0.15 diode's
+narrow-width error is a large share of the string bias's spread: the tail
+runs at 7.2 (sf_cold) to 16.8 (fs_hot) times the diode's current. A diode of
+eight 8.0/0.15 devices in series held that ratio to 9.5 to 10.9 in DC, but
+its inner nodes would share charge with the held vbn, and it was not tried
+in the benches.
+
 ## Narrow-width error in the tail mirror
 
 A 0.42 um diode against the 4.0 um tail gave mirror ratios from 5.5 (sf) to
@@ -379,6 +409,34 @@ reduction) as the body-effect slope, and put the pair's source about
 100 mV below sa_op at ss_cold. n is now the slope of gate voltage against
 pinch-off voltage from a sweep of each device at its own size, 1.19 for the
 pair at every corner, where sa_op's 1 + gmbs/gm gives 1.17 to 1.19.
+
+## Floating amplifier outputs set the drain margin
+
+The pair's saturation margin at latch onset missed its 50 mV row at the
+1.2 V corners (25 to 30 mV on the extracted column). The latch nfets invert
+their channels with charge drawn from outp and outn, which float at vdd
+after reset, so the outputs fall about 160 mV before the latch takes its
+specific current, and the pair's drains are only about 0.44 to 0.49 V at
+onset. The tail, the switch and the bias current hardly move the margin,
+because the pair's source plus its VDSsat stays near VP plus 4 to 5 UT at
+any current, so they only trade the tail's headroom. Three attempts are
+recorded, none adopted:
+
+| attempt | drain margin, mV | what else it did |
+|---|---|---|
+| string bias retuned (2026-12-25) | 25.2 fs_hot, 29.2 ss_cold, 30.0 sf_cold | kept |
+| latch nfets 4.0/1.0 instead of 2.0/0.5, for a lower threshold | -21.2 fs_hot, -14.7 ss_cold (schematic) | the larger gates drag the floating outputs down further |
+| 0.7/0.5 nfet gate capacitors on outp and outn, sae driver 16/5.4 um, string units 13.5 um | 74.8 to 171.8 at the five corners, 66 to 86 at the crossings | at sf_cold 4 of 40 offset samples had not decided the offset bench's first read 5 ns after sae |
+
+The third attempt met every sa_op row at every corner and crossing, DRC and
+LVS, the column rows at the five corners and the offset at tt, ss_cold,
+ff_hot and fs_hot. At sf_cold the capacitors slow the regeneration at the
+lowest tail current, and in one failing sample vbn was 36 mV below the
+nominal sample's. A slower decision there would also eat into the access
+budget, so the circuit stays as it was. The runs were `signoff sim
+signoff/sram.toml sa_op --corner C` with and without `--schematic`, and
+`signoff sim signoff/sram.toml offset --corner tt,ss_cold,sf_cold --samples
+40`, on 2026-12-26.
 
 ## Tail headroom model 30 mV off at sf_cold
 

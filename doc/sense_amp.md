@@ -88,10 +88,14 @@ corner, at least 54 mV (ss_cold). The drain margin misses at the three
 still saturated when the latch takes its 0.8 uA, but by less than the row
 asks. It barely moves with the tail current, because a smaller current
 raises the pair's source and lowers its saturation voltage by about the
-same amount, and a larger current at the 1.2 V corners would push if_pair
-past 25 at ff_hot with this vdd-referred bias. The first cut's bench, which
-took VD from a static replica of the latch nfet, gave 91 mV at ss_cold for
-the same kind of margin.
+same amount. What sets it is VD. outp and outn float at vdd after reset,
+and the latch nfets draw their channel charge from them, so the outputs
+fall about 160 mV before the latch conducts and VD is only 0.44 to 0.49 V.
+Gate capacitors on the outputs raised the margin to 75 mV or more at every
+corner, but slowed the decision at sf_cold too much; doc/design-notes.md
+records that and the other two attempts. The first cut's bench, which took
+VD from a static replica of the latch nfet, gave 91 mV at ss_cold for the
+same kind of margin.
 
 ## Pair sizing
 
@@ -242,10 +246,13 @@ lower inversion level is the change we expect behind the smaller offset,
 since it raises the pair's gain before the latch conducts, but we did not
 separate it from the longer reads with a run of its own.
 
-Every read keeps a 10 ps maximum step, because the flip moves with the
+Every read keeps a 50 ps maximum step, because the flip moves with the
 time step. In trial runs at tt a 100 ps maximum step moved one sample's flip
-by 1.4 mV, and still by 0.16 to 0.31 mV with reltol = 1e-4. The search saves
-reads instead. After the two end reads at plus and minus 20 mV, the
+by 1.4 mV, and still by 0.16 to 0.31 mV with reltol = 1e-4. Against a 10 ps
+step, 50 ps moved six samples at ff_hot by 0.07 to 0.43 mV, under the
+search's 1 mV resolution, at 2.6 times the speed (`signoff sim
+signoff/sram.toml offset --corner ff_hot --samples 6`, 2026-12-26). The
+search saves reads as well. After the two end reads at plus and minus 20 mV, the
 amplifier outputs' difference (outp - outn), taken at the same point of both
 evaluations, is interpolated to a guess. The next reads sit half a
 resolution either side of the guess and step away from it on the side the
