@@ -227,7 +227,8 @@ README.
      - first_read makes timed reads after a write and after four idle
        cycles from the standby operating point, at every corner
        (first_read_errors, none; first_read_bias, vbn within 10 mV).
-       Status: no bit error, vbn within 3.4 mV (ss_cold).
+       Status: no bit error, vbn within 3.1 mV (ss_cold), and within
+       3.5 mV at the crossings.
    * - C4
      - serious
      - A tracked bias at if = 1 to 2 at ss_cold makes the amplifier's
@@ -235,8 +236,9 @@ README.
      - Pair held at if of about 6 to 20.
      - sa_op prints if_pair and i_tail_ua; the sa_inversion row holds
        if_pair between 6 and 25. Status: 8.2 (sf_cold) to 24.5 (ff_hot).
-       The bias is a resistor string, not a specific-current reference
-       (pending key specific_current_bias).
+       The bias is a resistor string, not a specific-current reference;
+       two self-biased attempts did not settle within a high phase
+       (pending key specific_current_bias, doc/design-notes.md).
    * - C5
      - moderate
      - The split at sae was 1.4 V, so ending the wordline after sae saved
@@ -254,14 +256,16 @@ README.
        and vbn buses of the drawn column.
      - The offset bench's nominal run loads vbn with 16 switching columns
        and prints vbn_step_mv, held to 20 mV by the bias_step row. Status:
-       16.9 mV at ff_hot.
+       17.0 mV at ff_hot.
    * - C7
      - serious
      - The first cut's bias ran the tail into triode at fs_hot (source
        margin -34 mV).
      - The string bias, and a wider sae driver for the drawn column.
      - sa_source_margin at every corner, and at the crossings
-       (doc/corners.md). Status: at least 54 mV (ss_cold).
+       (doc/corners.md). Status: at least 54 mV (ss_cold). The pair's
+       drain margin in the same bench misses at the 1.2 V corners (25 mV at
+       fs_hot); three attempts are recorded and it is pending.
    * - C8
      - moderate
      - The amplifier's kickback pulls the high read bitline far below vdd,
@@ -295,9 +299,9 @@ README.
      - moderate
      - tools/acm.py used n fitted to gm/ID as the body-effect slope and put
        the pair's source about 100 mV low at ss_cold.
-     - n from the slope of gate voltage against pinch-off voltage, per
-       device and corner.
+     - n from the slope of gate voltage against pinch-off voltage, taken
+       with I_S at each device's own current and pinch-off voltage at sae.
      - sa_op's post script computes the all-region margins at its own
        instants (acm_source_agreement, acm_drain_agreement, within 20 mV).
-       Status: the drain margin agrees within 12 mV at every corner; the
-       source margin misses at sf_cold (+30.5 mV) and is pending.
+       Status: within 7.6 mV at every corner (sign-off run of commit
+       7fb2d37) and within 16.2 mV at the crossings.

@@ -78,8 +78,8 @@ operation every high phase refreshes it.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit 1d868f5 (2026-12-26, 75 minutes on 8 cores): `signoff run -j 8
-signoff/column.toml`, which ended SIGNOFF PASS, then `signoff run -j 5
+commit 7fb2d37 (2026-12-26, 55 minutes on 8 cores). It ran `signoff run -j
+3 signoff/column.toml`, which ended SIGNOFF PASS, beside `signoff run -j 5
 signoff/sram.toml`, which ended SIGNOFF OPEN with every failure on the
 pending list. The column
 periphery is simulated as its extraction everywhere except in sa_op, whose
@@ -94,7 +94,7 @@ the corners that the row names.
 | read-bitline split at sae (column) | at least 90 mV | 342 mV | 155 mV, fs_hot | yes |
 | split at sae, 20 mismatch samples (column) | at least 90 mV | | 127 mV, fs_hot | yes |
 | split at sae in the march | at least 90 mV | 365 mV | 157 mV, fs_hot | yes |
-| sense-amplifier offset, 3 sigma of 40 samples, extracted | 30 mV | -13.2, +10.6 mV | -15.5 mV, ff_hot | yes |
+| sense-amplifier offset, 3 sigma of 40 samples, extracted | 30 mV | -13.3, +10.8 mV | -15.5 mV, ff_hot | yes |
 | hold SNM at 1.2 V | at least 200 mV | 505 mV | 400 mV, sf_cold | yes |
 | standby leakage per bit, zeros held at q | 10 nA at ff_hot | | 7.69 nA, ff_hot | yes |
 | read energy per word | 6 pJ at tt | 5.50 and 5.51 pJ | tt only | yes |
@@ -104,12 +104,13 @@ the corners that the row names.
 | sense-amplifier tail margin (sa_op) | at least 50 mV | 247 mV | 54 mV, ss_cold | yes |
 | sense-amplifier drain margin (sa_op) | at least 50 mV | 81 mV | 25 mV, fs_hot | no |
 | pair inversion level at sae (sa_op) | 6 to 25 | 20.4 | 8.2 to 24.5 | yes |
-| step on vbn when sae rises | at most 20 mV | | 16.9 mV, ff_hot | yes |
+| all-region margins less sa_op's | within 20 mV | +6.7, -4.8 mV | +7.6 mV, sf_cold | yes |
+| step on vbn when sae rises | at most 20 mV | 13.4 mV | 17.0 mV, ff_hot | yes |
 | input hold margin at the pins | at least 0.3 ns | 0.67 ns | 0.39 ns, ff_hot | yes |
 | first read after a write or idle cycles, bit errors | 0 | 0 | 0, every corner | yes |
-| vbn at that read against settled | within 10 mV | -1.5 mV | -3.4 mV, ss_cold | yes |
+| vbn at that read against settled | within 10 mV | -1.7 mV | -3.1 mV, ss_cold | yes |
 | bit errors, one-hot address test | 0 | 0 | tt only | yes |
-| offset, 3 sigma (stretch) | 20 mV | 13.2 mV | 15.5 mV, ff_hot | yes |
+| offset, 3 sigma (stretch) | 20 mV | 13.3 mV | 15.5 mV, ff_hot | yes |
 | bit errors at 1.1 V (stretch) | 0 | 0 | tt only | yes |
 
 The read energy at tt is spent as 0.88 pJ on the read bitlines and

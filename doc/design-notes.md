@@ -471,3 +471,10 @@ A 0.2 ns guard in the march saved 18 to 20 % of its time points but moved
 the split at tt by 1.6 %, and a 50 ps bound in the column bench saved a
 third of its time but moved the clock-to-enable delay by 1.5 %. We kept
 both benches as they were.
+
+The next clean-clone CI run, of commit 7fb2d37, took 55 minutes (3,291 s),
+with the same figures apart from the offset samples (within 0.2 mV of 3
+sigma). It is still above 40 minutes. The march's two waves take about 24
+minutes, the macro's configuration keeps five slots for its light runs too,
+and the drawn column's configuration finished after about 10 minutes, so
+three cores sat idle for the rest of the run.
