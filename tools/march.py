@@ -212,8 +212,9 @@ def idle_program():
 def write_stimuli(folder):
     cycles, preset = march_program(0)
     (folder / "march_stimulus.sp").write_text(stimulus(cycles, preset, True, "march, phase by the phase parameter"))
-    # The address test and the first reads count errors, read at the sample
-    # point well after q settles, so their time step needs no guard.
+    # The address test and the first reads count errors: a bit is wrong at
+    # the sample point, or its q crosses outside the 10 ns window. The few
+    # percent of timing that the guard buys moves neither, so they carry none.
     cycles, preset = onehot_program()
     (folder / "rw_stimulus.sp").write_text(stimulus(cycles, preset, False, "one-hot address test", step_guard=False))
     cycles, preset = idle_program()
