@@ -23,7 +23,7 @@ def pulse(time, start, stop):
     return VDD * (ramp(time, start) - ramp(time, stop))
 
 
-def reads(sae=((1.0, 3.0), (1.0, 3.0)), capture=(2.0, 2.0), dip=(0.1, 0.1), extra=None):
+def reads(sae=((1.0, 3.0), (1.0, 3.0)), capture=(2.0, 2.0), dip=(0.1, 0.1), extra=None, low_fall=0.6):
     """Two reads of a 1 then a 0. Times are in ns after each edge, dips in V."""
     time = np.arange(0, STOP, STEP)
     vectors = {"time": time, "clk": pulse(time, 10e-9, 20e-9) + pulse(time, 30e-9, 40e-9)}
@@ -46,7 +46,7 @@ def reads(sae=((1.0, 3.0), (1.0, 3.0)), capture=(2.0, 2.0), dip=(0.1, 0.1), extr
         low -= 0.2 * ramp(time - edge, 0.5e-9, 0.5e-9) - 0.2 * ramp(time - edge, 8e-9)
         start = edge + (sae[k][0] + 0.05) * 1e-9
         high -= dip[k] * (ramp(time, start, 0.5e-9) - ramp(time, start + 5e-9))
-        low -= 0.6 * (ramp(time, start, 0.5e-9) - ramp(time, start + 5e-9))
+        low -= low_fall * (ramp(time, start, 0.5e-9) - ramp(time, start + 5e-9))
     vectors["rbl"], vectors["rblb"] = rbl, rblb
     return vectors
 
@@ -96,6 +96,22 @@ def test_drop_is_the_high_lines_largest(dips, expected):
     # the low line falls by 600 mV in the same window and must not be counted
     found = column.figures(reads(dip=dips))
     assert found["bl_high_drop_mv"] == pytest.approx(expected, abs=5)
+
+
+def test_decision_differential_is_the_split_when_the_low_line_falls_faster():
+    assert column.figures(reads())["bl_decision_mv"] == pytest.approx(200, abs=5)
+
+
+@pytest.mark.parametrize("dips", [(0.1, 0.15), (0.15, 0.1)])
+def test_decision_differential_is_what_kickback_leaves(dips):
+    # both reads, a 1 and a 0, so each sign of the split is taken once
+    found = column.figures(reads(dip=dips, low_fall=0.0))
+    assert found["bl_decision_mv"] == pytest.approx(50, abs=5)
+
+
+def test_a_reversed_differential_is_negative():
+    found = column.figures(reads(dip=(0.3, 0.1), low_fall=0.0))
+    assert found["bl_decision_mv"] == pytest.approx(-100, abs=5)
 
 
 def test_a_latch_that_does_not_change_fails():

@@ -100,6 +100,21 @@ def high_line_drop(time, rbl, rblb, rise, done):
     return float(np.interp(rise, time, high)) - lowest
 
 
+def decision_differential(time, rbl, rblb, rise, done):
+    """Smallest read-bitline differential, signed as at sae's rise, from sae's rise to the latch's capture.
+
+    Kickback pulls both lines down while the latch resolves; this is what it
+    leaves of the split before the decision is held.
+    """
+    sign = 1.0 if np.interp(rise, time, rbl) >= np.interp(rise, time, rblb) else -1.0
+    difference = sign * (rbl - rblb)
+    smallest = min(float(np.interp(rise, time, difference)), float(np.interp(done, time, difference)))
+    window = (time > rise) & (time < done)
+    if np.any(window):
+        smallest = min(smallest, float(np.min(difference[window])))
+    return smallest
+
+
 def figures(vectors):
     time = vectors["time"]
     vdd = float(np.max(vectors["clk"]))
@@ -110,15 +125,17 @@ def figures(vectors):
         "rd_en_rises": worst_count(rises_per_cycle(time, vectors["rd_en"], vdd, windows)),
         "sae_rises": worst_count(rises_per_cycle(time, vectors["sae"], vdd, windows)),
     }
-    margins, drops = [], []
+    margins, drops, differentials = [], [], []
     nodes = (vectors["xcolumn.xol.qr"], vectors["xcolumn.xol.qs"])
     for start, stop in windows:
         rise, fall = sense_window(time, vectors["sae"], vdd, start, stop)
         done = captured(time, nodes, vdd, rise, stop)
         margins.append(fall - done)
         drops.append(high_line_drop(time, vectors["rbl"], vectors["rblb"], rise, done))
+        differentials.append(decision_differential(time, vectors["rbl"], vectors["rblb"], rise, done))
     results["sae_fall_margin_ns"] = min(margins) * 1e9
     results["bl_high_drop_mv"] = max(drops) * 1e3
+    results["bl_decision_mv"] = min(differentials) * 1e3
     return results
 
 
