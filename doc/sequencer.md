@@ -144,6 +144,73 @@ release_margin row fails any latched input or qualifier that still moves
 after the edge. With the 7.5 ns lead the same march gave a release margin of
 3.45 ns.
 
+## Logic bench
+
+benches/logic_tb.sv checks the sequencer's RTL inside the macro's model
+(`model/nakvel_sram.sv`) in Icarus, with the kit's functional cell models.
+The model runs with the typical parameters in `model/typical.params`. The
+bench drives the pins at 50 MHz from a fixed seed. Each access is launched
+either at the falling edge or, as a user's flop clocked by clk would, with a
+nonblocking assignment at the rising edge that takes the access before it.
+
+The stimulus contains:
+
+- a power-up reset with every input unknown,
+- a write to every row and then a read of every row,
+- directed pairs (read after write to the same row in the next cycle,
+  read-write, write-read to another row) and six idle cycles with ce low
+  and the other inputs random,
+- 400 random accesses (40 % reads, 35 % writes, 25 % idle),
+- a reset asserted 5 ns after a falling edge with a write in the open
+  latches, and a reset asserted 7.5 ns into the high phase of a read, each
+  held for three cycles of random traffic,
+- releases of rstn at 25, 50 and 75 % of the high phase. The write launched
+  in each release cycle must be dropped, and the two later releases are
+  followed by a read of every row.
+
+A scoreboard keeps its own copy of the array and takes an access at a
+rising edge only once two falling edges have passed with rstn high. It
+checks every read's q at the end of its cycle, and that q is unchanged at
+the end of every other cycle and does not move at all within it. After
+each release it reads rd_q, wr_q, bias_en, a_l and d_l hierarchically 1 ns
+after the synchronizer lets go (they must still be cleared) and 2 ns after
+`hold` next falls (they must equal the inputs), and at every rising edge
+in reset it checks that the qualifiers are low.
+
+| figure | meaning |
+|---|---|
+| checks | checks made, 517 in every complete run |
+| failures | checks that failed |
+| x_after_reset | unknown bits among the sequencer's outputs at the two points after each release, and in q on the first read of each written word after each reset |
+
+q is unknown from power-up until the first read by design, so it is not
+counted before then. `tools/logic.py` runs the bench as the command bench
+`logic`, which has no analog corner. It fails when Icarus fails, when the
+summary line is missing or garbled, or when fewer than 517 checks ran.
+tests/test_logic.py shows that the bench catches a read of the wrong row,
+a q that moves in an idle cycle and a reset synchronizer of one stage.
+
+The run below was made on 2026-12-26 with
+`signoff sim signoff/sram.toml logic` and took about 1 s.
+
+| checks | failures | x_after_reset | reads | writes | idle cycles | dropped accesses | read-read | write-write | write-read | read-write | same-row read after write |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 517 | 0 | 0 | 208 | 183 | 109 | 10 | 110 | 77 | 71 | 63 | 3 |
+
+The planted fault tests/faults/reset_keeps_write.patch leaves the latched
+ce and we out of the reset. On a patched copy the same command gave
+failures = 28 and x_after_reset = 3, the first from writes to row 0 and
+from wr_q high in reset and after the release, the second from rd_q, wr_q and bias_en still
+unknown after the power-up reset.
+
+Note that the kit's functional models give the delay buffers no delay, so
+in Icarus an input launched at the rising edge passes the open latches
+before the model raises `hold` t_clk_en_ns later. The model takes each
+access at the edge, so q and the array are right, but the latched word
+moves in the high phase, which the transistor benches show it does not.
+The bench therefore reads the sequencer's outputs only in the low phase
+or while the reset clears them.
+
 ## Open problems
 
 - Each input is sampled at five leads only, so setup_ns and settle_ns are
