@@ -17,7 +17,7 @@ module logic_tb;
   int checks = 0;
   int failures = 0;
   int x_after_reset = 0;
-  int unsigned seed = 32'd20261226;
+  int unsigned seed = 32'd7;
 
   nakvel_sram16x16 dut (.clk, .rstn, .ce, .we, .a, .d, .q);
 

@@ -195,11 +195,11 @@ The run below was made on 2026-12-26 with
 
 | checks | failures | x_after_reset | reads | writes | idle cycles | dropped accesses | read-read | write-write | write-read | read-write | same-row read after write |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 517 | 0 | 0 | 208 | 183 | 109 | 10 | 110 | 77 | 71 | 63 | 3 |
+| 517 | 0 | 0 | 219 | 149 | 132 | 11 | 117 | 67 | 54 | 50 | 6 |
 
 The planted fault tests/faults/reset_keeps_write.patch leaves the latched
 ce and we out of the reset. On a patched copy the same command gave
-failures = 28 and x_after_reset = 3, the first from writes to row 0 and
+failures = 18 and x_after_reset = 3, the first from writes to row 0 and
 from wr_q high in reset and after the release, the second from rd_q, wr_q and bias_en still
 unknown after the power-up reset.
 
