@@ -199,9 +199,10 @@ The run below was made on 2026-12-26 with
 
 The planted fault tests/faults/reset_keeps_write.patch leaves the latched
 ce and we out of the reset. On a patched copy the same command gave
-failures = 18 and x_after_reset = 3, the first from writes to row 0 and
-from wr_q high in reset and after the release, the second from rd_q, wr_q and bias_en still
-unknown after the power-up reset.
+failures = 18 and x_after_reset = 3. The failures are a write to row 0
+and a read that moved q while rstn was low, and qualifiers still high in
+reset and after the release. The unknown outputs are rd_q, wr_q and
+bias_en, which the power-up reset leaves unknown.
 
 Note that the kit's functional models give the delay buffers no delay, so
 in Icarus an input launched at the rising edge passes the open latches
