@@ -37,6 +37,14 @@ module logic_tb;
     return count;
   endfunction
 
+  // LATCHED WORD MONITOR
+  // The sequencer's latches are closed while clk is high, so outside a reset
+  // nothing it latched may move in the high phase.
+  always @(dut.rd_q or dut.wr_q or dut.bias_en or dut.a_l or dut.d_l)
+    if (clk === 1'b1 && rstn === 1'b1 && dut.sequencer.sync_rstn === 1'b1)
+      fail($sformatf("latched word moved in the high phase (rd_q=%b wr_q=%b a_l=%h d_l=%h)",
+                     dut.rd_q, dut.wr_q, dut.a_l, dut.d_l));
+
   // ACCESS RECORD
   // Written at the falling edge for the access taken at the next rising edge.
   operation_t  planned = UNKNOWN;

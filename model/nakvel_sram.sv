@@ -42,9 +42,12 @@ module nakvel_sram16x16 (
   );
 
   // CONTROL DRIVER
-  // hold rises through control_driver's clock buffer, about as late as
-  // rd_en, and falls t_hold_ns after clk so that every wordline is off first.
-  always @(posedge clk) hold <= #(t_clk_en_ns) 1'b1;
+  // hold closes the latches at the rising edge itself. In silicon it rises
+  // through control_driver's clock buffer while the sequencer's input delay
+  // cells keep a change launched at the edge away from the latches, and the
+  // kit's functional models give those cells no delay. It falls t_hold_ns
+  // after clk, once every wordline is off.
+  always @(posedge clk) hold = 1'b1;
   always @(negedge clk) hold <= #(t_hold_ns) 1'b0;
 
   // ARRAY

@@ -204,13 +204,12 @@ and a read that moved q while rstn was low, and qualifiers still high in
 reset and after the release. The unknown outputs are rd_q, wr_q and
 bias_en, which the power-up reset leaves unknown.
 
-Note that the kit's functional models give the delay buffers no delay, so
-in Icarus an input launched at the rising edge passes the open latches
-before the model raises `hold` t_clk_en_ns later. The model takes each
-access at the edge, so q and the array are right, but the latched word
-moves in the high phase, which the transistor benches show it does not.
-The bench therefore reads the sequencer's outputs only in the low phase
-or while the reset clears them.
+The kit's functional models give the delay buffers no delay, so the model
+closes the latches at the rising edge itself rather than when control_driver
+raises `hold` (see the model's CONTROL DRIVER section). A monitor in the
+bench fails any change of the latched word or the qualifiers while clk is
+high outside a reset. With `hold` raised t_clk_en_ns after the edge
+instead, the latched word moved 368 times in one run.
 
 ## Open problems
 
