@@ -270,10 +270,16 @@ README.
      - moderate
      - The amplifier's kickback pulls the high read bitline far below vdd,
        which a split near 140 mV cannot afford.
-     - None yet. The pair's gates are drawn, and neither isolation nor a
-       smaller pair was tried.
-     - column prints bl_high_drop_mv (280 to 530 mV), with no row;
-       bl_split and its mismatch row hold with it. Pending key kickback.
+     - None needed. The kickback is mostly common to both lines, because
+       the low line goes on discharging through the cell, so the
+       differential grows during the decision instead of shrinking.
+     - column prints bl_high_drop_mv (280 to 530 mV) and bl_decision_mv,
+       the smallest differential from sae's rise to the output latch's
+       capture, held to the split's 90 mV by the bl_decision row at every
+       corner and by bl_decision_mismatch under 20 mismatch samples at the
+       1.2 V corners. Status: 159 mV at fs_hot, 131 mV under mismatch
+       (`signoff sim signoff/sram.toml column --corner fs_hot`,
+       2026-12-26).
    * - C9
      - moderate
      - The march's 10 ns steps and trapezoidal ringing put its access time
