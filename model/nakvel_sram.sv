@@ -57,7 +57,7 @@ module nakvel_sram16x16 (
 
   // PARAMETER FILE
   initial begin : parameters
-    reg [8*64-1:0] path;
+    reg [8*1024-1:0] path;
     reg [8*128-1:0] line;
     reg [8*32-1:0] name;
     reg [8*32-1:0] column_name;
