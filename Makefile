@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 space := $(subst ,, )
 
-.PHONY: all test tables march signoff crossings clean
+.PHONY: all test tables march model signoff crossings clean
 all: sequencer kit layout
 
 # SEQUENCER
@@ -51,6 +51,9 @@ test: all
 # BENCHES
 march: all
 	$(SIGNOFF) sim signoff/sram.toml march --corner $(CORNER)
+
+model: all
+	$(SIGNOFF) sim signoff/sram.toml model --corner $(CORNER)
 
 signoff: all
 	$(SIGNOFF) run signoff/sram.toml
