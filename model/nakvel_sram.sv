@@ -14,15 +14,21 @@ module nakvel_sram16x16 (
   // Read from the file named by +params=FILE, one "name = value" a line, as
   // tools/model.py writes them for a corner. Every name but the column
   // offsets is required; lines starting with # are skipped.
+  // The amplifier's outputs do not part as one exponential from the split:
+  // they first swing the wrong way and then slew on the tail current, so
+  // the growth constant fitted after the swing (the bench's tau_growth_ns)
+  // leaves most of the time from sae to the decision outside
+  // tau ln(vdd / split). tau_ns is therefore that time over ln(vdd / split)
+  // in the column's read.
   real vdd;                          // V
   real t_clk_en_ns;                  // clk to rd_en at the far NAND3
-  real t_wl_ns;                      // rd_en to the read wordline
-  real t_window_ns;                  // read wordline to sae
-  real i_read_ua;                    // read stack current in the window
+  real t_wl_ns;                      // rd_en to the read stack at half its current
+  real t_window_ns;                  // read stack at half its current to sae
+  real i_read_ua;                    // read stack current at sae
   real c_bl_ff;                      // read bitline with the pair's gates
-  real tau_ns;                       // latch regeneration time constant
+  real tau_ns;                       // effective regeneration constant, see above
   real vos_mv;                       // amplifier offset, positive against a 1
-  real t_q_ns;                       // amplifier decision to q
+  real t_q_ns;                       // outputs apart by vdd/2 to q
   real t_hold_ns;                    // clk fall to hold fall
   real column_vos_mv [16];           // each column's own offset, added to vos_mv
 

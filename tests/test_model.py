@@ -94,7 +94,7 @@ def test_column_terms(swing_wrong_way):
         assert read["t_clk_en"] == pytest.approx(T_EN, abs=5e-12)
         assert read["t_wl"] == pytest.approx(T_START - T_EN, abs=5e-12)
         assert read["t_window"] == pytest.approx(T_SAE - T_START, abs=5e-12)
-        assert read["i_read"] == pytest.approx(I_PEAK, rel=1e-3)
+        assert read["i_read"] == pytest.approx(I_PEAK * (1 - 0.1 * (T_SAE - 1.2e-9) / 1e-9), rel=1e-3)
         assert read["split"] == pytest.approx(SPLIT, rel=1e-3)
         assert read["t_hold"] == pytest.approx(T_HOLD, abs=5e-12)
         assert read["t_sense"] == pytest.approx(decision_delay(), abs=5e-12)
@@ -153,11 +153,11 @@ def test_effective_tau():
         model.effective_tau(-1e-12, 0.1, 1.2)
 
 
-def test_read_current_peak_and_half_point():
+def test_read_current_at_sae_and_half_point():
     time = np.arange(0, 3e-9, 1e-12)
     current = 40e-6 * np.clip((time - 1e-9) / 0.2e-9, 0, 1) * (1 - 0.2 * np.clip(time - 1.2e-9, 0, None) / 1e-9)
-    peak, half = model.read_current(time, current, 0.5e-9, 2.5e-9)
-    assert peak == pytest.approx(40e-6, rel=1e-3)
+    at_sae, half = model.read_current(time, current, 0.5e-9, 2.2e-9)
+    assert at_sae == pytest.approx(40e-6 * 0.8, rel=1e-3)
     assert half == pytest.approx(1.1e-9, abs=2e-12)
     with pytest.raises(model.ModelError):
         model.read_current(time, -current, 0.5e-9, 2.5e-9)
@@ -406,6 +406,7 @@ def test_macro_deck_bounds_the_step_in_the_read_windows(tmp_path):
     text = deck.read_text()
     stimulus = (tmp_path / "stimulus.sp").read_text()
     assert "vstep_guard" in stimulus
+    assert "vclk_source clk_source 0 pwl(0 {vdd} 5.000n {vdd} 5.100n 0 10.000n 0 10.100n {vdd}" in stimulus
     assert stimulus.count("spreset_q_") == 256
     assert f"tran 10n {march_stop(cycles)}n 0 10n" in text
     for option in ("klu", "bypass=1", "method=gear"):

@@ -227,21 +227,25 @@ def includes(header, netlist):
 
 
 def read_current(time, current, start, stop):
-    """The stack's current once its wordline is up, its largest before sae, and when it first reaches half of that.
+    """The stack's current at sae (stop), and the instant it first reaches half of its peak after rd_en (start).
 
     The window is counted from that half-current instant, so the charge
-    lost on the wordline's rise is about what flows before it.
+    lost on the wordline's rise is about what flows before it. The current
+    is taken at sae, its smallest once the wordline is up: it falls as the
+    bitline does, and the peak is lifted by the wordline's edge. With the
+    peak the model's split at fs_hot was 15 to 60 % above the column's.
     """
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 2:
         raise ModelError("no points between rd_en and sae")
     peak = float(np.max(current[window]))
-    if peak <= 0:
+    at_sae = float(np.interp(stop, time, current))
+    if peak <= 0 or at_sae <= 0:
         raise ModelError("the read stack carries no current before sae")
     rise = first_crossing(time, current, peak / 2, True, start, stop)
     if rise is None:
         raise ModelError("the read stack's current does not rise after rd_en")
-    return peak, rise
+    return at_sae, rise
 
 
 def read_column(waves, stacks, vdd):
@@ -370,6 +374,12 @@ def nominal_offset(folder, header, netlist, vdd):
 # The march's preset and stimulus, with three idle cycles for reset and a
 # priming read ahead of three timed reads, each the complement of the one
 # before.
+# The clock starts high, so that the operating point holds sa_bias on and vbn
+# at its level, as the column bench does with its read latched from the
+# start. From the march's own start, with the bias off, vbn was still
+# settling after the reset: the timed reads took 6.71, 5.96 and 5.53 ns at
+# ss_cold. The macro's wake-up is the first_read bench's.
+CLOCK_START = ("pwl(0 0 ", "pwl(0 {vdd} 5.000n {vdd} 5.100n 0 ")
 def macro_program():
     cycles = [march.Cycle("idle") for _ in range(march.RESET_CYCLES)]
     preset = [march.checkerboard(row) for row in range(march.ROWS)]
@@ -383,7 +393,12 @@ def macro_deck(folder, header, netlist, cycles, preset):
     lines = ["* model bench: short read of the whole macro", *includes(header, netlist)]
     lines += [f".include {ROOT / path}" for path in MACRO_INCLUDES]
     lines += [line for line in harness if not line.lower().startswith(".include")]
-    (folder / "stimulus.sp").write_text(march.stimulus(cycles, preset, False, "model bench's short read"))
+    stimulus = march.stimulus(cycles, preset, False, "model bench's short read").splitlines()
+    clock = [k for k, line in enumerate(stimulus) if line.startswith("vclk_source ") and CLOCK_START[0] in line]
+    if len(clock) != 1:
+        raise ModelError("the march's stimulus has no clock source starting low")
+    stimulus[clock[0]] = stimulus[clock[0]].replace(CLOCK_START[0], CLOCK_START[1], 1)
+    (folder / "stimulus.sp").write_text("\n".join(stimulus) + "\n")
     stop = march.edge_ns(len(cycles)) + 2
     # Solver, bypass, gear and the step guard as in the march deck
     lines += [f".include {folder / 'stimulus.sp'}", ".option klu", ".option bypass=1", ".option method=gear",
