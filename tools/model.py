@@ -123,6 +123,10 @@ def flat_nodes(line, nets):
     return re.sub(r"xcolumn\.(\w+\.[\w.]+)", spelled, line)
 
 
+def includes(header, netlist):
+    return [f".include {header}", f".include {netlist}"]
+
+
 def absolute(path):
     path = Path(path)
     return path if path.is_absolute() else ROOT / path
@@ -167,7 +171,7 @@ def effective_tau(t_sense, split, vdd):
 
 
 # COLUMN READ
-# benches/column.sp as it stands, with a 0 V source between each selected
+# The circuit of benches/column.sp, with a 0 V source between each selected
 # cell and its read bitlines as an ammeter on the read stack.
 COLUMN_WORDLINES = ("rwl14", "rwl15")
 COLUMN_VECTORS = ("clk", "rd_en", *COLUMN_WORDLINES, "sae", "hold", "rbl", "rblb", "q",
@@ -222,10 +226,6 @@ def column_deck(folder, header, netlist, source=COLUMN_DECK):
     return deck, stacks
 
 
-def includes(header, netlist):
-    return [f".include {header}", f".include {netlist}"]
-
-
 def read_current(time, current, start, stop):
     """The stack's current at sae (stop), and the instant it first reaches half of its peak after rd_en (start).
 
@@ -256,8 +256,8 @@ def read_column(waves, stacks, vdd):
     falls = crossings(time, waves["clk"], half, False)
     if len(edges) != COLUMN_READS:
         raise ModelError(f"the column's clock rises {len(edges)} times, not {COLUMN_READS}")
-    # The run ends before hold's second fall at the slow corners, so the
-    # first cycle's stretch stands for both reads.
+    # hold falls after the last read only past the end of the run at the
+    # slow corners, so the first cycle's stretch stands for every read.
     falls = falls[falls > edges[0]]
     hold_fall = first_crossing(time, waves["hold"], half, False, falls[0], edges[1]) if len(falls) else None
     if hold_fall is None:
@@ -289,6 +289,9 @@ def read_column(waves, stacks, vdd):
         t_q = first_crossing(time, waves["q"], half, bool(bit), t_sae, stop)
         if t_decision is None or t_q is None:
             raise ModelError(f"the read at {edge * 1e9:.2f} ns does not decide, or q does not follow")
+        # The outputs swing the wrong way and then slew on the tail current,
+        # so tau is the effective constant (model/nakvel_sram.sv) and the
+        # growth constant is only printed.
         tau_growth = growth_constant(time, difference, t_sae, t_decision, GROWTH_FIT[0] * vdd, GROWTH_FIT[1] * vdd)
         figures.update(t_clk_en=t_en - edge, t_wl=t_start - t_en, t_window=t_sae - t_start, t_hold=t_hold,
                        i_read=current, split=split, t_sense=t_decision - t_sae, t_q=t_q - t_decision,
@@ -380,6 +383,8 @@ def nominal_offset(folder, header, netlist, vdd):
 # settling after the reset: the timed reads took 6.71, 5.96 and 5.53 ns at
 # ss_cold. The macro's wake-up is the first_read bench's.
 CLOCK_START = ("pwl(0 0 ", "pwl(0 {vdd} 5.000n {vdd} 5.100n 0 ")
+
+
 def macro_program():
     cycles = [march.Cycle("idle") for _ in range(march.RESET_CYCLES)]
     preset = [march.checkerboard(row) for row in range(march.ROWS)]
@@ -535,10 +540,12 @@ def bench():
     # The whole macro runs beside the block benches.
     cycles, preset = macro_program()
     macro = macro_deck(stages["macro"], header, netlist, cycles, preset)
-    macro_run = start_ngspice(macro)
+    deck, stacks = column_deck(stages["column"], header, netlist)
+    runs = [start_ngspice(macro)]
+    macro_run = runs[0]
     try:
-        deck, stacks = column_deck(stages["column"], header, netlist)
-        column_run = start_ngspice(deck)
+        runs.append(start_ngspice(deck))
+        column_run = runs[1]
         capacitance = capacitance_deck(stages["capacitance"], header, netlist)
         capacitance_waves = run_ngspice(capacitance, stages["capacitance"] / "capacitance.raw")
         lines = read_capacitance(vectors(capacitance_waves, ("v(rbl)", "v(rblb)"), capacitance))
@@ -548,9 +555,10 @@ def bench():
         vos = nominal_offset(stages["offset"], header, netlist, vdd)
         finish_ngspice(macro_run, macro, stages["macro"] / "macro.raw")
     finally:
-        if macro_run.poll() is None:
-            macro_run.kill()
-            macro_run.wait()
+        for run in runs:
+            if run.poll() is None:
+                run.kill()
+                run.wait()
     t_transistor = read_macro(stages["macro"] / "macro.raw", cycles, preset)
 
     read = slowest(reads)
