@@ -98,7 +98,11 @@ def test_parameters_by_long_absolute_path(tmp_path):
 
 
 def test_missing_parameter_fails(tmp_path):
-    parameters = mutated(tmp_path, logic.PARAMETERS, "tau_ns = 0.09\n", "")
+    lines = (ROOT / logic.PARAMETERS).read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith("tau_ns ")]
+    assert len(kept) == len(lines) - 1
+    parameters = tmp_path / "typical.params"
+    parameters.write_text("".join(kept))
     with pytest.raises(logic.LogicError, match="vvp failed"):
         logic.simulate(tmp_path / "run", parameters=parameters)
 
