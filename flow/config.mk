@@ -1,0 +1,28 @@
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+# DESIGN
+export DESIGN_NAME = sequencer
+export DESIGN_NICKNAME = sequencer
+export PLATFORM = sky130hd
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/sequencer.sv
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# CORNERS
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v28.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v65.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.6
+
+# HAND-PLACED CELLS
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep.tcl
+export DONT_BUFFER_PORTS = 1
+
+# CLOCK TREE
+# hold is driven straight from control_driver in the macro, so only clk gets
+# a tree.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
