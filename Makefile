@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 space := $(subst ,, )
 
-.PHONY: all test tables march signoff crossings clean
+.PHONY: all test tables march signoff crossings flow clean
 all: sequencer kit layout
 
 # SEQUENCER
@@ -47,6 +47,11 @@ tables:
 # TESTS
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# OPENROAD FLOW
+# The stock flow on the sequencer, in build/flow, with the flow bench's figures
+flow:
+	sh flow/run.sh
 
 # BENCHES
 march: all
