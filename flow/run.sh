@@ -16,6 +16,13 @@ make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   exit 1
 }
 
+# KIT DRC
+# The flow's own deck leaves out the front-end rules, so the kit's whole
+# deck checks the final layout too.
+klayout -b -rd input="$results/6_final.gds" -rd top_cell=sequencer \
+  -rd report="$work/kit_drc.lyrdb" -rd feol=true -rd beol=true -rd offgrid=true -rd thr=1 \
+  -r "$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc" > "$work/kit_drc.log" 2>&1
+
 # TIMING
 for corner in slow fast; do
   case $corner in

@@ -24,6 +24,7 @@ def work_tree(tmp_path):
     shutil.copy(CASES / "5_2_route.json", tmp_path / flow.LOGS / "5_2_route.json")
     (tmp_path / flow.REPORTS).mkdir(parents=True)
     shutil.copy(CASES / "6_drc.lyrdb", tmp_path / flow.REPORTS / "6_drc.lyrdb")
+    shutil.copy(CASES / "kit_drc.lyrdb", tmp_path / "kit_drc.lyrdb")
     return tmp_path
 
 
@@ -46,6 +47,7 @@ def test_slacks_of_each_corner():
 def test_route_and_drc_counts():
     assert flow.read_route_metrics(read_case("5_2_route.json")) == (3, 1, 2)
     assert flow.read_klayout_drc(read_case("6_drc.lyrdb")) == 2
+    assert flow.read_klayout_drc(read_case("kit_drc.lyrdb")) == 1
 
 
 def test_clean_klayout_report_counts_nothing():
@@ -57,7 +59,7 @@ def test_clean_klayout_report_counts_nothing():
 
 def test_figures_of_a_work_folder(tmp_path):
     figures = printed(flow.figures(work_tree(tmp_path)))
-    assert figures == {"setup_slack_ns": 0.708, "hold_slack_ns": 0.231, "violations": 6}
+    assert figures == {"setup_slack_ns": 0.708, "hold_slack_ns": 0.231, "violations": 7}
 
 
 def test_negative_slack_is_kept():
@@ -93,7 +95,8 @@ def test_swapped_corner_logs_move_the_figures(tmp_path):
 # MISSING AND GARBLED REPORTS
 
 @pytest.mark.parametrize("name", ["sta_slow.log", "sta_fast.log",
-                                  f"{flow.LOGS}/5_2_route.json", f"{flow.REPORTS}/6_drc.lyrdb"])
+                                  f"{flow.LOGS}/5_2_route.json", f"{flow.REPORTS}/6_drc.lyrdb",
+                                  "kit_drc.lyrdb"])
 def test_missing_report_fails(tmp_path, name):
     work = work_tree(tmp_path)
     (work / name).unlink()

@@ -110,18 +110,20 @@ def figures(work):
     route_path = work / LOGS / "5_2_route.json"
     route_drc, antenna_nets, antenna_pins = read_route_metrics(read_text(route_path), str(route_path))
     drc_path = work / REPORTS / "6_drc.lyrdb"
-    klayout_drc = read_klayout_drc(read_text(drc_path), str(drc_path))
+    flow_drc = read_klayout_drc(read_text(drc_path), str(drc_path))
+    kit_path = work / "kit_drc.lyrdb"
+    kit_drc = read_klayout_drc(read_text(kit_path), str(kit_path))
 
     lines = [f"{corner}: setup {corners[corner][0]:.3f} ns, hold {corners[corner][1]:.3f} ns"
              for corner in CORNERS]
     lines.append(f"worst setup at {setup_corner}, worst hold at {hold_corner}")
     lines.append(f"detailed router DRC {route_drc}, antenna nets {antenna_nets}, "
-                 f"antenna pins {antenna_pins}, KLayout DRC {klayout_drc}")
+                 f"antenna pins {antenna_pins}, flow's KLayout DRC {flow_drc}, kit's KLayout DRC {kit_drc}")
     lines.append(f"setup_slack_ns = {setup:.3f}")
     lines.append(f"hold_slack_ns = {hold:.3f}")
     # An antenna violation is listed once a net and again at each gate it reaches,
     # so the nets are counted.
-    lines.append(f"violations = {route_drc + antenna_nets + klayout_drc}")
+    lines.append(f"violations = {route_drc + antenna_nets + flow_drc + kit_drc}")
     return lines
 
 
