@@ -1,0 +1,150 @@
+# OpenROAD flow
+
+The sequencer (`rtl/sequencer.sv`) also goes through the stock OpenROAD flow
+(OpenROAD-flow-scripts in `$FLOW_HOME`, platform sky130hd), by
+`flow/run.sh`. The flow's layout is not part of the macro: every transistor
+bench simulates the netlist that `rtl/sequencer.tcl` writes. The flow shows
+that the same cells place, route and time at the kit's slow and fast
+Liberty corners with a 5 % derate, and its figures are held by the
+flow_setup, flow_hold and flow_drc rows.
+
+`make flow` runs it into build/flow, and the flow bench
+(`signoff sim signoff/sram.toml flow`) runs it into its own `$SIGNOFF_DIR`.
+Nothing from `$FLOW_HOME` is copied into the repository.
+
+## Running the flow
+
+`flow/run.sh` empties the flow's folders, runs the flow through `finish`
+and its own `drc` target, checks the final GDS with the kit's whole KLayout
+deck, times the routed netlist with OpenSTA one corner at a time
+(`flow/sta.tcl`, the final netlist and SPEF with `flow/constraint.sdc`) and
+prints the figures through `tools/flow.py`. The script fails when the flow
+fails, and the reader fails on a missing, empty or unreadable report.
+
+| figure | source |
+|---|---|
+| setup_slack_ns | the smaller worst setup slack of the two corners, recovery checks included |
+| hold_slack_ns | the smaller worst hold slack of the two corners, removal checks included |
+| violations | detailed router DRC + antenna nets after routing + flow's KLayout DRC + kit's KLayout DRC |
+
+The flow's KLayout deck (`sky130hd.lydrc`) runs the back-end and off-grid
+rules only, as installed. The kit's deck (`sky130A_mr.drc` with feol, beol
+and offgrid) adds the front-end rules, among them npc.2. An antenna
+violation is listed once for the net and again for each gate pin, so only
+the nets are counted. The flow's `make lvs` fails as installed, so the
+flow's layout has no LVS.
+
+## Configuration
+
+`flow/config.mk` sets CORNERS = slow fast, with SLOW_LIB_FILES the kit's
+sky130_fd_sc_hd ss_n40C_1v28 Liberty and FAST_LIB_FILES ff_100C_1v65, and a
+HOLD_SLACK_MARGIN of 0.1 ns. Synthesis keeps the platform's typical Liberty.
+
+- Floorplan: 30 % core utilization and aspect ratio 1, which gives a die
+  69.4 um square with 4354 um2 of core. The platform's power grid, tap
+  cells and a placement density of 0.6 are used as they are.
+- Hand-placed cells: `flow/keep.tcl` (PRE_FLOORPLAN_TCL) marks the 88
+  delay buffers and the four qualifier gates dont_touch and fails unless it
+  finds all 92. Without it the timing-driven global placement removed all
+  88 delay buffers, and hold repair then put 22 dlygate4sd3_1 in their
+  place, the cell that doc/sequencer.md explains the sequencer no longer
+  uses.
+- Ports: DONT_BUFFER_PORTS = 1. The stock port buffering put a
+  clkdlybuf4s50_1 on each of 23 inputs and 23 outputs, ahead of the delay
+  chains and behind the qualifier drivers.
+- Clock tree: CTS_ARGS builds a tree on clk only. In the macro, hold runs
+  straight from control_driver to the 22 latch gates, and a tree on it
+  delays the latches' closing edge.
+
+Synthesis keeps every kit cell of the RTL: 88 clkdlybuf4s18_1, 22
+dlrtn_1, 2 dfrtn_1, nand2_4, inv_16 and 2 nor2b_1, as `rtl/sequencer.tcl`
+gives, and a conb_1 that ties the first synchronizer stage's D high.
+
+## Constraints
+
+`flow/constraint.sdc` describes the sequencer as it is used in the macro.
+
+| item | constraint | reason |
+|---|---|---|
+| clk | 20 ns period | 50 MHz |
+| hold | generated from clk (edges 1, 2, 3), rising 0.18 ns after clk and falling 0.84 to 3.37 ns after it, with 20 to 80 % transitions of 0.13 to 0.37 ns (rise) and 0.08 to 0.14 ns (fall) | hold_edges at each Liberty's supply and temperature, below |
+| ce, we, a, d | 0 to 2.1 ns after the rising edge, driven by buf_2 | a user's flop on clk, whose clock-to-output is 2.1 ns for a kit dfxtp_1 at ss_n40C_1v28 |
+| rstn | false path | asserted asynchronously, released through the synchronizer |
+| outputs | settled 0.3 ns before the rising edge, changed no earlier than the fall of clk | control_driver gates clk with the qualifiers, and 0.3 ns is the qualifier_settle row's margin. The march's release_margin shows the wordline off first |
+| loads | wr_q 150 fF, every other output 15 fF | 16 write drivers and wire, or a few gates and wire |
+| derate | 0.95 early, 1.05 late | the locked rows |
+
+The latches are transparent while hold is low, so hold must be a clock with
+its own edges. A copy of clk would open them up to 3.4 ns early and hide
+the late launch of every latched output, which sets the setup slack. The
+edges are measured by the hold_edges bench at the latch gates, with
+control_driver at the supply and temperature of each Liberty:
+
+| point | command | hold_rise_ns | hold_fall_ns | hold_rise_slew_ns | hold_fall_slew_ns |
+|---|---|---|---|---|---|
+| ss, 1.28 V, -40 C | `signoff sim signoff/sram.toml hold_edges --corner ss_cold --at vdd=1.28 --at temp=-40` | 0.717 | 3.362 | 0.362 | 0.136 |
+| ff, 1.65 V, 100 C | `signoff sim signoff/sram.toml hold_edges --corner ff_hot --at vdd=1.65 --at temp=100` | 0.175 | 0.843 | 0.129 | 0.083 |
+
+Both runs were made on 2026-12-26, with the named corner's wire loads. One
+SDC serves both corners in the flow, and OpenSTA's latencies cannot differ
+by corner. The fall is therefore given as a range, which is pessimistic at
+both corners. The rise is the fast corner's, because a range would time the
+fast latches' hold check against the slow control_driver. The slow
+corner's latch hold, timed with this early rise, keeps 4.38 ns. The path
+from clk to hold is outside the block, so every tool warns that the
+generated clock has no path from its master (STA-1062).
+
+OpenSTA refuses `set_timing_derate -early 0.95 -late 1.05` in one command,
+so the SDC gives the two halves separately.
+
+## Results
+
+Run of 2026-12-26, `signoff sim signoff/sram.toml flow`, every row met:
+
+| corner | setup slack (ns) | hold slack (ns) |
+|---|---|---|
+| slow, ss_n40C_1v28 | 0.708 | 1.652 |
+| fast, ff_100C_1v65 | 5.631 | 0.231 |
+
+| figure | value |
+|---|---|
+| setup_slack_ns | 0.708 |
+| hold_slack_ns | 0.231 |
+| violations | 0 (router 0, antenna nets 0, flow's deck 0, kit's deck 0) |
+
+The worst setup path is bias_en at the slow corner: hold falls 3.37 ns
+after clk, the latch takes 3.58 ns from GATE_N to Q, bias_gate 1.16 ns and
+the buffer the flow added 0.88 ns. The worst hold is the second
+synchronizer stage at the fast corner. The latches' own hold check, which
+the delay chains set, keeps 0.48 ns at the fast corner, close to the
+0.40 ns that input_timing gives on transistors at ff_hot
+(doc/sequencer.md).
+
+The whole bench took 74 s of wall time, with the flow on two cores; the
+flow's stages took 34 s of it by the flow's own log.
+
+## What the flow changes
+
+The delay chains and the latches come out of the flow as synthesized. The
+flow adds cells that the macro's netlist does not have:
+
+- a buf_4 behind read_gate and one behind bias_gate (rd_q and bias_en),
+  added by the timing-driven global placement
+- a buf_4 on sync_rstn, which reaches 22 latch resets
+- three clkbuf_16 in the clk tree, for the two synchronizer stages
+
+## Open problems
+
+- The pins' published setup of 7.5 ns (doc/sequencer.md) comes from the
+  transistor benches at 1.2 V and 0 C. With the inputs changed to arrive
+  7.5 ns before the edge, the slow Liberty corner misses setup by 2.79 ns
+  (OpenSTA with `flow/sta.tcl` on the routed netlist above, input delay
+  12.5 ns). The four delay buffers take 4.8 ns and the latch 3.1 ns there.
+  That corner is at -40 C, below the specification's range, and no kit
+  Liberty lies at 1.2 V or 0 C.
+- With hold's fall taken from sf_cold at 1.2 V (4.46 ns, the slowest of
+  the locked corners) instead of at the slow Liberty's own supply and
+  temperature, the slow corner misses setup by 0.38 ns (the same OpenSTA
+  run with that latency).
+- The flow's SPEF comes from OpenRCX with the platform's one rule set,
+  used for both corners.
