@@ -20,6 +20,8 @@ export PLACE_DENSITY = 0.6
 
 # HAND-PLACED CELLS
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep.tcl
+# Port buffers would sit ahead of the delay chains and behind the qualifier
+# drivers, which the macro drives and loads directly.
 export DONT_BUFFER_PORTS = 1
 
 # CLOCK TREE

@@ -143,7 +143,8 @@ flow adds cells that the macro's netlist does not have:
   That corner is at -40 C, below the specification's range, and no kit
   Liberty lies at 1.2 V or 0 C.
 - With hold's fall taken from sf_cold at 1.2 V (4.46 ns, the slowest of
-  the locked corners) instead of at the slow Liberty's own supply and
+  the locked corners, `signoff sim signoff/sram.toml hold_edges --corner
+  sf_cold` on 2026-12-26) instead of at the slow Liberty's own supply and
   temperature, the slow corner misses setup by 0.38 ns (the same OpenSTA
   run with that latency).
 - The flow's SPEF comes from OpenRCX with the platform's one rule set,
