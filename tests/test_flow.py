@@ -117,6 +117,8 @@ def test_empty_report_fails(tmp_path):
     ("worst slack min 1.652", ""),
     ("worst slack min 1.652", "worst slack min 1.652\nworst slack min 1.652"),
     ("Warning 1062", "Error 1062"),
+    ("  rstn\n", "  rstn\nWarning: There are 22 unclocked register/latch pins.\n"),
+    ("  rstn\n", "  rstn\nWarning: There is 1 unconstrained endpoint.\n"),
 ])
 def test_garbled_timing_report_fails(old, new):
     text = read_case("sta_slow.log")

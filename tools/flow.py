@@ -15,6 +15,7 @@ ROUTE_KEYS = (
     "detailedroute__antenna__violating__pins",
 )
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)$")
+UNTIMED_LINE = re.compile(r"^Warning: There (?:is|are) \d+ (?:unclocked|unconstrained) .*$", re.MULTILINE)
 
 
 class ReportError(Exception):
@@ -56,6 +57,10 @@ def read_slacks(text, name="sta log"):
             raise ReportError(f"{name}: no worst slack {kind}")
     if re.search(r"^Error", text, re.MULTILINE):
         raise ReportError(f"{name}: OpenSTA reported an error")
+    # A path that check_setup finds untimed would not show in the worst slack.
+    untimed = UNTIMED_LINE.search(text)
+    if untimed:
+        raise ReportError(f"{name}: {untimed.group(0)}")
     return found["max"], found["min"]
 
 
