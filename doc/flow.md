@@ -19,7 +19,9 @@ and its own `drc` target, checks the final GDS with the kit's whole KLayout
 deck, times the routed netlist with OpenSTA one corner at a time
 (`flow/sta.tcl`, the final netlist and SPEF with `flow/constraint.sdc`) and
 prints the figures through `tools/flow.py`. The script fails when the flow
-fails, and the reader fails on a missing, empty or unreadable report.
+fails, and the reader fails on a missing, empty or unreadable report, and
+when OpenSTA's check_setup finds unclocked or unconstrained pins, which the
+worst slack alone would not show.
 
 | figure | source |
 |---|---|
