@@ -1,3 +1,19 @@
+# SYNTHESIS CHECK
+# The flow's own synthesis must give the cells of rtl/sequencer.tcl.
+foreach {master count} {
+  sky130_fd_sc_hd__clkdlybuf4s18_1 88
+  sky130_fd_sc_hd__dlrtn_1 22
+  sky130_fd_sc_hd__dfrtn_1 2
+  sky130_fd_sc_hd__nand2_4 1
+  sky130_fd_sc_hd__inv_16 1
+  sky130_fd_sc_hd__nor2b_1 2
+} {
+  set found [llength [get_cells -filter "ref_name == $master"]]
+  if { $found != $count } {
+    error "synthesis gave $found $master, expected $count"
+  }
+}
+
 # HAND-PLACED CELLS
 # The delay chains and the qualifier gates are sized by the transistor
 # benches. Without dont_touch, remove_buffers takes out all 88 delay buffers

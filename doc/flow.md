@@ -61,6 +61,7 @@ HOLD_SLACK_MARGIN of 0.1 ns. Synthesis keeps the platform's typical Liberty.
 Synthesis keeps every kit cell of the RTL: 88 clkdlybuf4s18_1, 22
 dlrtn_1, 2 dfrtn_1, nand2_4, inv_16 and 2 nor2b_1, as `rtl/sequencer.tcl`
 gives, and a conb_1 that ties the first synchronizer stage's D high.
+`flow/keep.tcl` counts these cells and stops the flow on any difference.
 
 ## Constraints
 
