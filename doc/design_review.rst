@@ -144,9 +144,13 @@ where the covering part is not built yet, the case is on the pending list
      - tests/test_sequencer.py releases rstn at 25, 50 and 75 % of the
        high phase on the RTL and on the synthesised netlist and counts
        runt enables and unknown outputs. The logic bench around the model
-       is not built yet (pending rows logic_bench and logic_reset).
-       Status: the tests pass on the RTL and on the
-       synthesised netlist.
+       (benches/logic_tb.sv) releases rstn at the same points in traffic,
+       and its rows logic_bench and logic_reset hold failures and unknown
+       outputs after reset to 0. The planted fault reset_keeps_write
+       fails logic_bench. Status: the tests pass on the RTL and on the
+       synthesised netlist, and the logic bench gave 0 failures and 0
+       unknown outputs in 517 checks (`signoff sim signoff/sram.toml
+       logic`, 2026-12-26).
    * - P1
      - serious
      - A user's flop launches the next address from the same rising edge

@@ -449,6 +449,68 @@ its source at the bulk. Each device is now fitted within a factor of 2 of its
 own current and with n up to its own pinch-off voltage, and the error is
 7.6 mV at sf_cold (doc/sense_amp.md has the table).
 
+## Amplifier outputs first swing the wrong way
+
+The model's regeneration term tau ln(vdd / split) assumes that the
+amplifier's outputs part as one exponential from the split. They do not.
+Every decision on the extracted column starts with the outputs moving 118
+to 161 mV the wrong way (238 mV on the schematic at fs_hot), and they then
+slew on the tail current. The growth constant fitted after the swing (0.08
+to 0.23 ns, printed by the model bench as tau_growth_ns) leaves most of the
+time from sae to the decision outside the sum. The likely cause is the low
+read bitline, still falling during the decision, coupling through the pair
+into the wrong side; no run has separated it. The model bench therefore
+takes tau_ns as the column read's time from sae to the decision over
+ln(vdd / split), an effective constant, and the model then lies within
+about 2.5 % of the column read it was built from.
+
+## Model read current taken at its peak
+
+The model's split is I_read t_window / C_bl. With I_read taken at the read
+stack's peak, the model's split was 15 to 60 % above the column's at
+fs_hot, and a read stack at half width still gave 111 mV. The stack's
+current has fallen with its drain by the time sae rises, so the model bench
+takes I_read at sae and splits t_wl from t_window where the stack's current
+reaches half its peak. The model's split is now -9 % (fs_hot) to +6 % of the
+column's on the same read. It leaves out the coupling of the wordline and
+sae onto the bitlines.
+
+## sae couples unevenly onto the drawn bitlines
+
+In the drawn column sae couples 0.57 fF onto rbl and 0.20 fF onto rblb, so
+a read of a 0 loses 30 to 60 mV of split against a read of a 1 (155 against
+192 mV at fs_hot, model bench's column reads). This is why bl_split is
+155 mV at fs_hot. It is not mended; the split rows hold with it.
+
+## The model's latches opened in the high phase
+
+The model raised `hold` t_clk_en_ns after the rising edge, as
+control_driver does. The kit's functional cell models give the sequencer's
+input delay buffers no delay, so in Icarus an input launched at the edge
+passed the still-open latches, and the latched word moved 368 times in one
+run of the logic bench. The model now closes the latches at the edge
+itself, and the logic bench fails any move of the latched word while clk
+is high.
+
+## The stock flow removed the delay buffers
+
+With the stock settings the timing-driven placement removed all 88 delay
+buffers, hold repair put 22 dlygate4sd3_1 in their place (the cell that the
+sequencer no longer uses, see doc/sequencer.md), and port buffering added
+46 clkdlybuf4s50_1. flow/keep.tcl now marks the hand-placed cells
+dont_touch and stops the flow unless synthesis gives exactly the cells of
+rtl/sequencer.tcl, and port buffering is off.
+
+## hold's edges in one SDC for two corners
+
+OpenSTA takes one latency for both Liberty corners. With hold's fall taken
+from sf_cold at 1.2 V (4.46 ns) against the slow Liberty, setup missed by
+0.38 ns, and a range on the rise timed the fast latches' hold against the
+slow control_driver and gave a false -0.11 ns. The hold_edges bench now
+measures hold's edges at each Liberty's own supply and temperature, the
+fall is given as their range and the rise as the fast corner's
+(doc/flow.md).
+
 ## Sign-off run time
 
 The clean-clone CI run of 2026-12-26 took 75 minutes. A whole-macro run

@@ -1,0 +1,112 @@
+# Real-number model
+
+`model/nakvel_sram.sv` is a SystemVerilog model of the whole macro with the
+pins of the transistor netlist. It instantiates the sequencer's own RTL, so
+the latches, the reset synchronizer and the qualifiers are the real logic,
+and it models control_driver's `hold`, the array and the 16 columns with
+real numbers. Icarus runs it, with the kit's functional cell models for the
+sequencer's cells.
+
+## Equations
+
+A read latched at the rising edge puts the selected word on the 16 columns.
+Each column decides on its own margin:
+
+    split    = I_read t_window / C_bl
+    margin   = split - vos   for a stored 1,   split + vos   for a stored 0
+    t_access = t_clk_en + t_wl + t_window + tau ln(vdd / margin) + t_q
+
+A bit whose margin is not positive reads X, at the time the decision would
+have been made with no sense term. A write stores the latched word when the
+write wordline rises, t_clk_en + t_wl after the edge. q keeps its value
+through writes and idle cycles and is X from power-up until the first read.
+An unknown qualifier spoils the access that it might have made, and an
+unknown write qualifier spoils the whole array.
+
+## Parameters
+
+The model reads its parameters from the file given by `+params=FILE`, one
+`name = value` a line. It stops with `$fatal` on a missing, unknown or
+unreadable parameter. Optional lines `column_vos_mv_J` add an offset to
+column J.
+
+| parameter | meaning | measured by the model bench on |
+|---|---|---|
+| vdd | supply (V) | the corner |
+| t_clk_en_ns | clk to rd_en at the far NAND3 | the column read |
+| t_wl_ns | rd_en to the read stack carrying half its peak current | the column read |
+| t_window_ns | from there to sae | the column read |
+| i_read_ua | read stack current at sae | the column read, through a 0 V source in series with the selected cell |
+| c_bl_ff | read bitline with its 16 cells, wire and the pair's gates | a known charge (10 uA for 0.5 ns) drawn from each read bitline with the wordlines low |
+| tau_ns | sae to the decision over ln(vdd / split) | the column read |
+| vos_mv | amplifier offset, positive against a 1 | tools/offset.py's bisection on one nominal column |
+| t_q_ns | outputs vdd/2 apart to q | the column read |
+| t_hold_ns | clk fall to hold fall | the column read |
+
+tau is an effective constant. The amplifier's outputs first swing the wrong
+way and then slew on the tail current, so an exponential fitted to their
+growth (printed as tau_growth_ns, 0.08 to 0.23 ns) leaves most of the time
+from sae to the decision outside the sum (doc/design-notes.md). Every other
+term is measured on its own, so the model's split is a prediction and not
+the column's split restated. The column read is the circuit of
+benches/column.sp with a third read, and every term comes from the slowest
+read that follows another read, so that the terms add up as that read did.
+
+`model/typical.params` holds the parameters of a run at tt for the logic
+bench (doc/sequencer.md).
+
+## Model bench
+
+`tools/model.py` is the command bench `model`. At the corner that signoff
+gives it, it runs the column read, the capacitance deck and the nominal
+offset through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes
+`model.params`, and runs the model in Icarus with benches/model_tb.sv. The
+testbench writes four words and reads them back, each read the complement of
+the one before, and takes the worst time from the clock edge to the last bit
+of q. The bench then makes a short transistor read of the whole macro: the
+march's preset, three idle cycles, a priming read and three timed reads with
+the march's step guard, timed as the march times its reads. The clock
+starts high, so that the operating point holds the bias on, as in the column
+bench. The macro's wake-up is the first_read bench's.
+
+| figure | meaning |
+|---|---|
+| t_access_ns | the model's access time |
+| t_access_transistor_ns | the whole macro's, in the same bench |
+| access_err_pct | their difference over the transistors' figure, unsigned (row model_access, at most 10 %) |
+| access_model_less_transistor_pct | the same, signed |
+| split_mv | the model's split (row model_split, at least 90 mV) |
+
+The bench also prints each parameter, the capacitance of both read bitlines,
+the column's own split, sense time and access time, and tau_growth_ns. It
+exits non-zero when a simulation fails, a figure cannot be measured, the
+whole macro reads a wrong bit or the model's testbench fails.
+
+## Results
+
+The run below is `signoff sim -j 2 signoff/sram.toml model` of 2026-12-26
+(about 2.5 minutes and 4.2 GB a corner). The fs_hot corner was run again on
+the merged tree with the same figures.
+
+| corner | t_clk_en | t_wl | t_window | I_read (uA) | C_bl (fF) | tau | vos (mV) | t_q | model split (mV) | model t_access | transistor t_access | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.224 | 0.302 | 0.236 | 39.6 | 25.7 | 0.558 | 0.60 | 0.285 | 362.5 | 1.841 | 1.906 | -3.4 % |
+| ss_cold | 0.798 | 0.964 | 0.619 | 15.2 | 27.4 | 1.337 | 1.35 | 0.891 | 344.4 | 4.947 | 5.004 | -1.1 % |
+| ff_hot | 0.159 | 0.212 | 0.180 | 48.7 | 24.0 | 0.403 | -1.66 | 0.169 | 365.3 | 1.317 | 1.342 | -1.8 % |
+| sf_cold | 0.706 | 0.910 | 0.586 | 21.8 | 25.9 | 1.945 | 1.83 | 0.977 | 492.9 | 4.917 | 5.173 | -5.0 % |
+| fs_hot | 0.410 | 0.561 | 0.351 | 13.9 | 28.0 | 0.748 | 1.61 | 0.462 | 174.6 | 3.232 | 3.221 | +0.4 % |
+
+Times are in ns. The model lies within about 2.5 % of the column read that
+it was built from. The rest of the error is the column bench itself, which
+is 1.3 to 3 % faster than the whole macro, because the macro's sae comes 15
+to 67 ps later and its decision is slower. The model's split is -9 %
+(fs_hot) to +6 % of the column's on the same read, because it leaves out
+the coupling of the wordline and sae onto the bitlines.
+
+## Planted fault
+
+tests/faults/read_stack_half_width.patch draws the bitcell's read stack at
+half width. At fs_hot I_read falls from 13.9 to 6.0 uA and C_bl from 28.0
+to 23.5 fF, so the model's split falls from 174.6 to 84.6 mV and the
+model_split row fails (the column's own split fell to 69 mV). It was run
+by hand on a patched copy at fs_hot; CI runs it at every corner.
