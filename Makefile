@@ -63,6 +63,12 @@ model: all
 signoff: all
 	$(SIGNOFF) run signoff/sram.toml
 
+# DATASHEET
+# Plots and the figure table from the last sign-off run of the macro
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) doc/plots.py build/signoff/sram
+
 # CROSSINGS
 # Each block's shortest bench once, outside CI, at the crossings of process,
 # supply and temperature that the specification's ranges allow, and with the

@@ -43,13 +43,16 @@ from clk to any wordline.
 | colperiph | cells/colperiph.sp | one column of precharge, sense_amp, out_latch and write_driver, drawn by layout/colperiph.py |
 | sequencer | rtl/sequencer.sv | input delays, latches, reset synchronizer, qualifiers |
 | nakvel_sram16x16 | cells/nakvel_sram16x16.sp | top level, typed out by cells/nakvel_sram16x16.py; its core keeps one supply rail for each group of blocks |
+| model | model/nakvel_sram.sv | real-number model of the macro around the sequencer's RTL, its parameters measured at each corner by tools/model.py |
+| flow | flow/ | the sequencer through the kit's stock OpenROAD flow, by flow/run.sh |
 
-The sense amplifier and its bias are described in doc/sense_amp.md, the
-drawn column in doc/colperiph_layout.md, the crossings of supply and
-temperature in doc/corners.md, the sequencer and the timing at the pins in
-doc/sequencer.md, the sizing tables in doc/tables.md,
-the review of the plan in doc/design_review.rst, and the failures met while
-designing in doc/design-notes.md.
+The datasheet is doc/datasheet.md. The sense amplifier and its bias are
+described in doc/sense_amp.md, the drawn column in doc/colperiph_layout.md,
+the crossings of supply and temperature in doc/corners.md, the sequencer,
+its logic bench and the timing at the pins in doc/sequencer.md, the model
+in doc/model.md, the sequencer's OpenROAD flow in doc/flow.md, the sizing
+tables in doc/tables.md, the review of the plan in doc/design_review.rst,
+and the failures met while designing in doc/design-notes.md.
 
 ## Pins
 
@@ -128,7 +131,8 @@ reasons in `signoff/pending`.
 ## Use
 
 The project needs ngspice, Yosys with read_slang, Icarus Verilog, make, the
-sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a
+sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with
+OpenROAD, OpenSTA and KLayout, and the sign-off command `signoff`. Only a
 `signoff run` that ends with SIGNOFF PASS is signed off. A run that ends
 with SIGNOFF OPEN has every failure on the list in `signoff/pending`.
 
@@ -151,5 +155,9 @@ from a clean clone: the tests, then `signoff run` on signoff/column.toml
 (the drawn column: DRC, LVS, extraction, its offset and the planted layout
 fault) and on signoff/sram.toml (the macro, which simulates the extracted
 column). `make layout` writes the column's GDS under build/layout/, `make
-tables` writes the sizing tables under build/, and `make crossings` runs the
-short benches at the crossings of supply and temperature (doc/corners.md).
+tables` writes the sizing tables under build/, `make model CORNER=...` runs
+the model bench at one corner, `make flow` runs the sequencer's flow into
+build/flow, `make datasheet` remakes the datasheet's plots and figure table
+from the last sign-off run under build/signoff/sram, and `make crossings`
+runs the short benches at the crossings of supply and temperature
+(doc/corners.md).
