@@ -326,6 +326,47 @@ eight 8.0/0.15 devices in series held that ratio to 9.5 to 10.9 in DC, but
 its inner nodes would share charge with the held vbn, and it was not tried
 in the benches.
 
+## Always-on specific-current reference missed the margins
+
+A third attempt kept a self-cascode specific-current reference on at all
+times, at about 0.24 uA, so that its settling no longer mattered within a
+cycle. Pfet mirror legs of the pair's 2.0/0.5 unit, switched as the string
+is, fed the diode and the boost diodes in place of the poly strings. It
+held the pair between if = 9.5 and 21.3 with 19 legs, and standby leakage
+rose to 8.46 nA a bit at ff_hot. It was not adopted, and cells/sa_bias.py
+is unchanged:
+
+- The sense amplifier's margins want a current that tilts with the corner,
+  not a constant if. ss_cold needs about 26 uA of tail current for its
+  drain margin, while sf_cold, fs_hot and the ff crossing at 1.2 V need
+  less for their 50 mV source margin, and ff_hot needs if of 25 or less.
+  The reference puts sf_cold and ss_cold at the same level (10.2 and
+  10.4). With 19 legs the drain margin at ss_cold fell to 18.9 mV, and with
+  22 legs if reached 25.36 at ff_hot and the source margin fell to 48.6 mV
+  at sf_cold, 48.4 mV at fs_hot and 42.5 mV at the ff crossing at 1.2 V.
+  The string meets that window only because its narrow diode puts sf_cold
+  well below ss_cold (if of 8.2 against 11.2).
+- Most of the spread of if between 1.2 and 1.6 V comes from the 0.15 um
+  tail itself. Its drain sits at 0.21 to 0.24 V at 1.2 V and about 0.5 V at
+  1.6 V, while vbn moved only 12 mV.
+- The switched legs put charge on the held vbn and left it 6 to 39 mV high,
+  so the first reads saw vbn 20.2 mV off at tt and 25.9 mV at ss_cold.
+  Keeping the legs on while the clock runs fixed tt (0.39 mV), but with the
+  boost firing only once vbn then missed the first read at ss_cold by
+  -21.7 mV.
+- A pfet start-up with its source well below its n-well carried only about
+  20 nA and did not start the core at four corners. A capacitor kick started
+  it everywhere, but the core then crept to its level over microseconds,
+  against the 200 ns that the macro allows after power-up.
+- In the weak-inversion pair, drain-induced barrier lowering made the
+  core's current rise 47 % from 1.2 to 1.6 V at ss_cold. An nfet cascode
+  brought that to 13 %. A single 26 um pfet leg copied half as much as 13
+  units of 2.0 um, because it falls in another width bin.
+
+These were sa_op, first_read, leakage and offset runs on scratch copies of
+the bias (`signoff sim signoff/sram.toml BENCH --corner CORNER`, 2026-12-26),
+and scratch start-up decks with vdd ramps of 1 and 10 us.
+
 ## Narrow-width error in the tail mirror
 
 A 0.42 um diode against the 4.0 um tail gave mirror ratios from 5.5 (sf) to
