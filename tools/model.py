@@ -537,28 +537,19 @@ def bench():
     for stage in stages.values():
         stage.mkdir(exist_ok=True)
 
-    # The whole macro runs beside the block benches.
+    # One simulation at a time: a whole-macro run holds about 4.1 GB, and
+    # sign-off runs five benches side by side on 23 GB.
+    deck, stacks = column_deck(stages["column"], header, netlist)
+    data = run_ngspice(deck, stages["column"] / "column.raw")
+    names = [*COLUMN_VECTORS, *(f"i(vstack_{line}_{cell})" for cell, _ in stacks for line in ("rbl", "rblb"))]
+    reads = read_column(vectors(data, names, deck), stacks, vdd)
+    capacitance = capacitance_deck(stages["capacitance"], header, netlist)
+    capacitance_waves = run_ngspice(capacitance, stages["capacitance"] / "capacitance.raw")
+    lines = read_capacitance(vectors(capacitance_waves, ("v(rbl)", "v(rblb)"), capacitance))
+    vos = nominal_offset(stages["offset"], header, netlist, vdd)
     cycles, preset = macro_program()
     macro = macro_deck(stages["macro"], header, netlist, cycles, preset)
-    deck, stacks = column_deck(stages["column"], header, netlist)
-    runs = [start_ngspice(macro)]
-    macro_run = runs[0]
-    try:
-        runs.append(start_ngspice(deck))
-        column_run = runs[1]
-        capacitance = capacitance_deck(stages["capacitance"], header, netlist)
-        capacitance_waves = run_ngspice(capacitance, stages["capacitance"] / "capacitance.raw")
-        lines = read_capacitance(vectors(capacitance_waves, ("v(rbl)", "v(rblb)"), capacitance))
-        data = finish_ngspice(column_run, deck, stages["column"] / "column.raw")
-        names = [*COLUMN_VECTORS, *(f"i(vstack_{line}_{cell})" for cell, _ in stacks for line in ("rbl", "rblb"))]
-        reads = read_column(vectors(data, names, deck), stacks, vdd)
-        vos = nominal_offset(stages["offset"], header, netlist, vdd)
-        finish_ngspice(macro_run, macro, stages["macro"] / "macro.raw")
-    finally:
-        for run in runs:
-            if run.poll() is None:
-                run.kill()
-                run.wait()
+    run_ngspice(macro, stages["macro"] / "macro.raw")
     t_transistor = read_macro(stages["macro"] / "macro.raw", cycles, preset)
 
     read = slowest(reads)

@@ -84,9 +84,13 @@ whole macro reads a wrong bit or the model's testbench fails.
 
 ## Results
 
-The run below is `signoff sim -j 2 signoff/sram.toml model` of 2026-12-26
-(about 2.5 minutes and 4.2 GB a corner). The fs_hot corner was run again on
-the merged tree with the same figures.
+The bench runs its simulations one at a time, so that it never holds more
+than one whole-macro run (about 4.1 GB). Run side by side with them, the
+macro read was killed for want of memory when sign-off ran five model
+benches beside a leakage run. The run below is `signoff sim -j 2
+signoff/sram.toml model` of 2026-12-26, made before that change. tt was run
+again with the simulations one at a time (3.5 minutes) and gave the same
+figures.
 
 | corner | t_clk_en | t_wl | t_window | I_read (uA) | C_bl (fF) | tau | vos (mV) | t_q | model split (mV) | model t_access | transistor t_access | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
