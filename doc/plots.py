@@ -9,6 +9,7 @@ import csv
 import pathlib
 import re
 import sys
+import textwrap
 import tomllib
 
 import matplotlib
@@ -188,10 +189,10 @@ def figure_table(run, label):
     with path.open() as table:
         for line in csv.DictReader(table):
             measured[line["row"]][line["where"].replace(",", " ").split()[0]].append(float(line["value"]))
-    lines = [TABLE_START, "",
-             f"Every row of signoff/sram.toml as measured by {label}. Each cell gives the value at that corner,",
-             "or the least and greatest where the row has several (phases, supplies, mismatch samples, or the",
-             "two ends of a 3-sigma spread). A stretch row gates nothing.", "",
+    intro = (f"Every row of signoff/sram.toml as measured by {label}. Each cell gives the value at that corner, "
+             "or the least and greatest where the row has several (phases, supplies, mismatch samples, or the "
+             "two ends of a 3-sigma spread). A stretch row gates nothing.")
+    lines = [TABLE_START, "", *textwrap.wrap(intro, 75), "",
              "| row | limit | unit | " + " | ".join(CORNERS) + " | from |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for name, figure_name, limit, unit, stretch in rows():

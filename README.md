@@ -81,14 +81,15 @@ operation every high phase refreshes it.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit 7fb2d37 (2026-12-26, 55 minutes on 8 cores). It ran `signoff run -j
+commit d19af91 (2026-12-26, 78 minutes on 8 cores). It ran `signoff run -j
 3 signoff/column.toml`, which ended SIGNOFF PASS, beside `signoff run -j 5
-signoff/sram.toml`, which ended SIGNOFF OPEN with every failure on the
-pending list. The column
-periphery is simulated as its extraction everywhere except in sa_op, whose
-own column is built from the schematic parts it probes; every other block
-is judged on its schematic. "Worst" is the worst of the five corners, or of
-the corners that the row names.
+signoff/sram.toml`, which ended SIGNOFF OPEN with its one failure
+(sa_drain_margin) on the pending list and its three planted faults caught.
+The column periphery is simulated as its extraction everywhere except in
+sa_op, whose own column is built from the schematic parts it probes, and
+every other block is judged on its schematic. "Worst" is the worst of the
+five corners, or of the corners that the row names. doc/datasheet.md has
+every row at every corner.
 
 | figure | limit | tt | worst | met |
 |---|---|---|---|---|
@@ -115,6 +116,13 @@ the corners that the row names.
 | bit errors, one-hot address test | 0 | 0 | tt only | yes |
 | offset, 3 sigma (stretch) | 20 mV | 13.3 mV | 15.5 mV, ff_hot | yes |
 | bit errors at 1.1 V (stretch) | 0 | 0 | tt only | yes |
+| bitline differential left by kickback during the decision | at least 90 mV | 349 mV | 159 mV, fs_hot; 131 mV under mismatch | yes |
+| model access time against a whole-macro transistor read | within 10 % | 3.4 % | 4.95 %, sf_cold | yes |
+| model's split at sae | at least 90 mV | 363 mV | 175 mV, fs_hot | yes |
+| logic bench around the model, failures | 0 | 0 in 517 checks | | yes |
+| unknown outputs after reset, logic bench | 0 | 0 | | yes |
+| sequencer flow, worst setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | | 0.708 ns setup, 0.231 ns hold | yes |
+| sequencer flow, routing and DRC violations | 0 | | 0 | yes |
 
 The read energy at tt is spent as 0.88 pJ on the read bitlines and
 precharge, 2.32 pJ in the column periphery, 0.69 pJ in the decoder and
@@ -123,10 +131,12 @@ in the bias (march, phase 0). The march integrates with gear and a step
 guard in each read window; against a run with a 50 ps step its figures
 agree within 1 % (doc/design-notes.md).
 
-The rows that are not met, the crossings' misses (doc/corners.md), and the
-parts not built yet (the real-number model, the logic benches, the flow,
-two of the four planted faults and the datasheet) are listed with their
-reasons in `signoff/pending`.
+The rows that are not met and the crossings' misses (doc/corners.md) are
+listed with their reasons in `signoff/pending`. Two items stay open. The
+pair's drain margin misses 50 mV at the three 1.2 V corners (25.2 mV at
+fs_hot), and the bias is a resistor string rather than a reference that
+follows the nfet's specific current. Each has three attempts recorded in
+doc/design-notes.md.
 
 ## Use
 

@@ -581,3 +581,19 @@ sigma). It is still above 40 minutes. The march's two waves take about 24
 minutes, the macro's configuration keeps five slots for its light runs too,
 and the drawn column's configuration finished after about 10 minutes, so
 three cores sat idle for the rest of the run.
+
+The CI run of commit d19af91, with the model, the logic bench and the flow,
+took 78 minutes (4,675 s). The macro's rows took 58 minutes and its planted
+faults 19. The half-width read-stack fault reruns the model bench at the
+five corners, two at a time, and each run holds a whole-macro read, so that
+fault alone took about 18 minutes. In the run before it the model bench ran
+its macro read beside its block runs, and five of them beside a leakage run
+ran the machine out of memory. The bench now runs its simulations one at a
+time.
+
+Meanwhile the drawn column's configuration finished after about 9 minutes
+and left three cores idle. The column bench's 60 mismatch samples (about
+11 minutes of the macro's five slots) could run there instead, but that
+configuration is of kind analog, and every cell it lists must be drawn, so
+they would need a configuration of their own. That has not been tried.
+

@@ -1,0 +1,184 @@
+# nakvel-sram16x16 datasheet
+
+nakvel-sram16x16 is a 256-bit static RAM macro (16 words of 16 bits) in
+SKY130 (sky130A) for an always-on sensor hub. It runs from 1.2 to 1.6 V and
+0 to 70 C with a 50 MHz clock and makes one read or one write in each clock
+cycle. Each bit is a 10T cell with its own write bitlines and a differential
+read port, so a read never disturbs the stored value. Every analog block is
+a hand-written transistor netlist on the kit's devices, and the sequencer is
+SystemVerilog synthesised to sky130_fd_sc_hd cells.
+
+Each figure below says where it comes from:
+
+- **extracted column**: a transistor simulation of the whole macro, or of a
+  column's read path, with the drawn and extracted column periphery
+  (layout/colperiph.py) and every other block as its schematic with
+  estimated wire loads.
+- **schematic**: a transistor simulation of schematic netlists only.
+- **model**: the real-number SystemVerilog model (model/nakvel_sram.sv),
+  with its parameters measured by block simulations at the same corner.
+- **logic** and **flow**: the sequencer's Icarus testbench and the kit's
+  OpenROAD flow.
+
+Unless a figure names another run, it comes from the CI run of `.ci/run` on a clean clone of commit d19af91 (2026-12-26).
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | clock, one access per cycle, starting at the rising edge |
+| rstn | in | reset, active low; released inside on a falling edge of clk |
+| ce | in | access enable, high for a read or a write |
+| we | in | write enable, high for a write when ce is high |
+| a[3:0] | in | word address |
+| d[15:0] | in | write data |
+| q[15:0] | out | read data, held until the next read |
+| vdd | supply | array and every analog block |
+| vddl | supply | sequencer, tied to vdd by the user |
+| vss | ground | |
+
+## Operating range
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| vdd, vddl | 1.2 | 1.5 | 1.6 | V |
+| temperature | 0 | 27 | 70 | C |
+| clock frequency | | 50 | 50 | MHz |
+| clock duty cycle | | 50 | | % |
+
+The five sign-off corners are tt (1.5 V, 27 C), ss_cold (1.2 V, 0 C), ff_hot
+(1.6 V, 70 C), sf_cold (1.2 V, 0 C) and fs_hot (1.2 V, 70 C). The crossings
+of supply and temperature that these leave out were run once and are listed
+in doc/corners.md.
+
+## Timing at the pins
+
+Times are measured from the 50 % rise of clk, with every pin driven through
+a sky130_fd_sc_hd buf_2 from a 100 ps edge.
+
+| parameter | value | note |
+|---|---|---|
+| input setup (ce, we, a, d) | 7.5 ns | the qualifiers at ss_cold set it (doc/sequencer.md) |
+| input hold | 0 ns | inputs may change at the rising edge; at least 0.39 ns of margin, ff_hot (input_timing) |
+| read access time, clk to q | 8 ns max | 5.15 ns at sf_cold, 1.91 ns at tt (march, extracted column) |
+| q held | until the next read | writes and idle cycles leave q unchanged |
+
+A read is latched on the rising edge and its word appears on q within the
+access time. A write is latched on the same edge and stored while clk is
+high. An idle cycle (ce low) leaves the array and q untouched. Inputs for the
+next cycle may be launched by a flop clocked on the same rising edge.
+
+q is unknown from power-up until the first read. After power-up, or after
+the clock has been stopped, the macro needs ten clock cycles (reset or idle)
+before its first read, because the sense-amplifier bias is held on a
+capacitor while the clock is stopped. rstn is asserted asynchronously and
+released through a two-stage synchronizer on the falling edge of clk, so the
+first access after reset gets a full high phase.
+
+## Main figures
+
+| figure | limit | tt | worst | from |
+|---|---|---|---|---|
+| read access time | 8 ns | 1.91 ns | 5.15 ns, sf_cold | extracted column |
+| model access time against transistors | within 10 % | 3.4 % | 4.95 %, sf_cold | model |
+| read-bitline split at sae | at least 90 mV | 342 mV | 155 mV, fs_hot | extracted column |
+| sense-amplifier offset, 3 sigma of 40 samples | 30 mV | -13.3 and +10.8 mV | -15.5 mV, ff_hot | extracted column |
+| hold static noise margin at 1.2 V | at least 200 mV | 505 mV | 400 mV, sf_cold | schematic |
+| standby leakage per bit | 10 nA at ff_hot | | 7.69 nA | extracted column |
+| read energy per word, sequencer excluded | 6 pJ at tt | 5.50 and 5.51 pJ | tt only | extracted column |
+
+![Read access time by corner](access_by_corner.png)
+
+The model's access time is t_clk_en + t_wl + t_window + tau ln(vdd / (split -
+vos)) + t_q, with split = I_read t_window / C_bl. The model bench measures
+each term on the blocks at the corner and compares the sum with a short
+transistor read of the whole macro (doc/model.md).
+
+![Offset of 40 mismatch samples at the worst corner](offset_distribution.png)
+
+![Hold butterfly at 1.2 V](hold_butterfly.png)
+
+![Read energy by group of blocks](read_energy.png)
+
+The column periphery is drawn 7.1 um wide, which is the column pitch that
+the bitcell must meet (doc/colperiph_layout.md).
+
+![Column periphery layout](colperiph_layout.png)
+
+## Every row at every corner
+
+<!-- figure table: written by doc/plots.py -->
+
+Every row of signoff/sram.toml as measured by the CI run of `.ci/run` on a
+clean clone of commit d19af91 (2026-12-26). Each cell gives the value at
+that corner, or the least and greatest where the row has several (phases,
+supplies, mismatch samples, or the two ends of a 3-sigma spread). A stretch
+row gates nothing.
+
+| row | limit | unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | at most 0 | bits | 0 |  |  |  |  | extracted column |
+| function | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column |
+| access_time | at most 8 | ns | 1.91 | 5.01 | 1.34 | 5.15 | 3.21 to 3.23 | extracted column |
+| sa_offset | at least -30 and at most 30 | mV | -13.3 to 10.8 | -10.9 to 12.5 | -15.5 to 10.9 | -11.1 to 12.9 | -11 to 13.5 | extracted column |
+| bl_split | at least 90 | mV | 342 | 314 | 357 | 465 | 155 | extracted column |
+| hold_snm | at least 200 | mV | 505 | 534 | 487 | 400 | 512 | schematic |
+| standby_leakage | at most 10 | nA |  |  | 7.69 |  |  | extracted column |
+| read_energy | at most 6 | pJ | 5.5 to 5.51 |  |  |  |  | extracted column |
+| model_access | at most 10 | % | 3.41 | 1.14 | 1.84 | 4.95 | 0.358 | model |
+| logic_bench | at most 0 | checks | 0 |  |  |  |  | logic |
+| logic_reset | at most 0 | outputs | 0 |  |  |  |  | logic |
+| flow_setup | at least 0 | ns | 0.708 |  |  |  |  | flow |
+| flow_hold | at least 0 | ns | 0.231 |  |  |  |  | flow |
+| flow_drc | at most 0 | violations | 0 |  |  |  |  | flow |
+| sa_offset_stretch (stretch) | at least -20 and at most 20 | mV | -13.3 to 10.8 | -10.9 to 12.5 | -15.5 to 10.9 | -11.1 to 12.9 | -11 to 13.5 | extracted column |
+| low_vdd_rw (stretch) | at most 0 | bits | 0 |  |  |  |  | extracted column |
+| input_hold | at least 0.3 | ns | 0.674 | 2.72 | 0.393 | 2.64 | 1.02 | schematic |
+| qualifier_settle | at least 0.3 | ns | 7.69 | 1.81 | 8.4 | 1.58 | 6.01 | schematic |
+| launch_failures | at most 0 | checks | 0 | 0 | 0 | 0 | 0 | schematic |
+| clock_to_enable | at most 0.9 | ns | 0.225 | 0.8 | 0.16 | 0.707 | 0.412 | extracted column |
+| read_enable_once | at least 1 and at most 1 | rises | 1 | 1 | 1 | 1 | 1 | extracted column |
+| sense_enable_once | at least 1 and at most 1 | rises | 1 | 1 | 1 | 1 | 1 | extracted column |
+| sae_fall_margin | at least 0.2 | ns | 1.3 | 5.62 | 0.98 | 5.64 | 2.82 | extracted column |
+| sae_fall_margin_mismatch | at least 0.2 | ns |  | 4.2 to 6.14 |  | 3.74 to 6.37 | 2.23 to 3.22 | extracted column |
+| bl_split_mismatch | at least 90 | mV |  | 249 to 350 |  | 377 to 521 | 127 to 172 | extracted column |
+| bl_decision | at least 90 | mV | 349 | 322 | 362 | 476 | 159 | extracted column |
+| bl_decision_mismatch | at least 90 | mV |  | 256 to 357 |  | 387 to 532 | 131 to 176 | extracted column |
+| march_split | at least 90 | mV | 365 | 339 | 385 | 532 | 157 | extracted column |
+| access_budget | at most 6.5 | ns |  | 5.01 |  | 5.15 |  | extracted column |
+| wordline_glitch | at most 100 | mV | 7.56 to 8.22 | 3.16 to 3.31 | 9.51 to 11.4 | 4.35 | 5.75 to 7.12 | extracted column |
+| release_margin | at least 0.3 | ns | 0.922 | 3.63 | 0.646 | 3.92 | 1.76 | extracted column |
+| timed_bits | at least 256 and at most 256 | bits | 256 | 256 | 256 | 256 | 256 | extracted column |
+| address_tt | at most 0 | bits | 0 |  |  |  |  | extracted column |
+| sa_source_margin | at least 50 | mV | 247 | 54.3 | 286 | 123 | 60.7 | schematic |
+| sa_drain_margin | at least 50 | mV | 80.6 | 29.2 | 119 | 30 | 25.2 | schematic |
+| acm_source_agreement | at least -20 and at most 20 | mV | 6.65 | 5.89 | -1.81 | 7.55 | -3.76 | schematic |
+| acm_drain_agreement | at least -20 and at most 20 | mV | -4.82 | -6.04 | -2.53 | -6.09 | -3.18 | schematic |
+| first_read_errors | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column |
+| first_read_bias | at least -10 and at most 10 | mV | -1.7 | -3.13 | -2.45 | -0.957 | -0.544 | extracted column |
+| bias_step | at most 20 | mV | 13.4 | 7.44 | 17 | 8.89 | 8.12 | extracted column |
+| sa_inversion | at least 6 and at most 25 |  | 20.4 | 11.2 | 24.5 | 8.17 | 11.2 | schematic |
+| model_split | at least 90 | mV | 363 | 344 | 365 | 493 | 175 | model |
+| write_margin | at least 120 | mV |  |  |  |  | 295 | schematic |
+
+<!-- end of figure table -->
+
+## Stretch rows and open items
+
+Stretch rows gate nothing. The offset's 20 mV stretch row and the 1.1 V
+read-and-write test are in the table above.
+
+The items below are not met or not built. They stay in signoff/pending,
+which CI prints.
+
+- **Pair drain margin at sae** (sa_drain_margin, at least 50 mV): 25.2 mV at
+  fs_hot, 29.2 mV at ss_cold and 30.0 mV at sf_cold. The amplifier's
+  outputs float at vdd after reset and fall about 160 mV before the latch
+  conducts. Three attempts are recorded in doc/design-notes.md; the best
+  gave 74.8 mV but slowed the decision at sf_cold. The same margin misses
+  at three crossings of supply and temperature (doc/corners.md).
+- **Bias that follows the nfet's specific current**: the bias is a
+  switched poly-resistor string, and three attempts at a specific-current
+  reference are recorded in doc/design-notes.md. The pair's inversion
+  level stays inside its row of 6 to 25 at every corner, but reaches 25.16
+  at the crossing ss, 1.6 V, 0 C.
