@@ -20,7 +20,8 @@ Each figure below says where it comes from:
 - **logic** and **flow**: the sequencer's Icarus testbench and the kit's
   OpenROAD flow.
 
-Unless a figure names another run, it comes from the CI run of `.ci/run` on a clean clone of commit d19af91 (2026-12-26).
+Unless a figure names another run, it comes from the CI run of `.ci/run`
+on a clean clone of commit d19af91 (2026-12-26).
 
 ## Pins
 
@@ -67,6 +68,12 @@ A read is latched on the rising edge and its word appears on q within the
 access time. A write is latched on the same edge and stored while clk is
 high. An idle cycle (ce low) leaves the array and q untouched. Inputs for the
 next cycle may be launched by a flop clocked on the same rising edge.
+
+The sequencer's OpenROAD flow times its inputs as launched by such a flop
+and meets setup and hold at the kit's slow and fast Liberty corners. The
+7.5 ns setup comes from the transistor benches at 1.2 V and 0 C. With
+inputs arriving 7.5 ns ahead of the edge, the slow Liberty corner (1.28 V,
+-40 C, below the operating range) misses setup by 2.79 ns (doc/flow.md).
 
 q is unknown from power-up until the first read. After power-up, or after
 the clock has been stopped, the macro needs ten clock cycles (reset or idle)
