@@ -174,14 +174,28 @@ def test_column_deck_loads_and_signs(tmp_path):
     assert deck.count(" bitcell\n") == offset.BITCELLS
     assert deck.count("*cwire}") == 2 * offset.BITCELLS + 4 * offset.OTHER_COLUMNS
     assert ".param previous=1" in deck
-    # a positive differential pulls rblb, so v(rbl) - v(rblb) = vdiff
-    rbl = deck.split("vdrive_rbl ")[1].split("\n")[0]
-    rblb = deck.split("vdrive_rblb ")[1].split("\n")[0]
-    assert rblb.endswith("15.1n {vdd-max(0,vdiff)})")
-    assert rbl.endswith("15.1n {vdd-max(0,-vdiff)})")
+    # a positive differential pulls rblb, so v(rbl) - v(rblb) follows vdiff
+    rbl = deck.split("\nirbl ")[1].split("\n")[0]
+    rblb = deck.split("\nirblb ")[1].split("\n")[0]
+    assert rbl.startswith("rbl 0 pwl(") and rblb.startswith("rblb 0 pwl(")
+    assert "16.4n {amps_per_volt*max(0,vdiff)} 16.45n 0)" in rblb
+    assert "16.4n {amps_per_volt*max(0,-vdiff)} 16.45n 0)" in rbl
     # the first read pulls rblb for q = 1 and rbl for q = 0
-    assert "{vdd-preset*previous}" in rblb
-    assert "{vdd-preset*(1-previous)}" in rbl
+    assert "2.55n {amps_per_volt*preset*previous}" in rblb
+    assert "2.55n {amps_per_volt*preset*(1-previous)}" in rbl
+    # no source holds the measured column's bitlines
+    assert not any({"rbl", "rblb"} & set(line.split()[1:3]) for line in deck.split("\n") if line[:1] in ("r", "v"))
+
+
+def test_pulses_end_before_the_lean_and_the_first_sae():
+    points = offset.pulse_points("a", "b").split()
+    times = [float(word[:-1]) * 1e-9 for word in points[0::2]]
+    assert times == sorted(times)
+    assert times[3] < 4e-9 and times[4] > 2.1e-9          # first pulse after pre_n, before sae
+    assert 15.1e-9 < times[4] and times[7] < offset.LEAN_FROM_S
+    # charge is the current times PULSE_S
+    ramp = times[1] - times[0]
+    assert (times[2] - times[1]) + ramp == pytest.approx(offset.PULSE_S)
 
 
 def test_lean_needs_the_amplifier_outputs(tmp_path):
@@ -189,11 +203,11 @@ def test_lean_needs_the_amplifier_outputs(tmp_path):
     netlist.write_text(".subckt colperiph pre_n sae vbn wr_q d q rbl rblb wbl wblb vdd_precharge vdd vss\n"
                        "xsa sae vbn rbl rblb outp outn vdd vss sense_amp\n.ends\n")
     assert offset.has_amplifier_outputs(netlist.read_text())
-    assert ".save v(q) v(vbn) v(sae) v(xcolumn.outp) v(xcolumn.outn)" in offset.column_deck(tmp_path, tmp_path / "h", netlist, 0).read_text()
+    assert ".save v(q) v(vbn) v(sae) v(rbl) v(rblb) v(xcolumn.outp) v(xcolumn.outn)" in offset.column_deck(tmp_path, tmp_path / "h", netlist, 0).read_text()
     netlist.write_text(".subckt colperiph pre_n sae vbn wr_q d q rbl rblb wbl wblb vdd_precharge vdd vss\n"
                        "xsa sae vbn rbl rblb a_12# a_13# vdd vss sense_amp\n.ends\n.subckt other outp outn\n.ends\n")
     assert not offset.has_amplifier_outputs(netlist.read_text())
-    assert ".save v(q) v(vbn) v(sae)\n" in offset.column_deck(tmp_path, tmp_path / "h", netlist, 0).read_text()
+    assert ".save v(q) v(vbn) v(sae) v(rbl) v(rblb)\n" in offset.column_deck(tmp_path, tmp_path / "h", netlist, 0).read_text()
 
 
 def sae_and_vbn(excursion, rise_at=17e-9, end=22e-9):
@@ -241,14 +255,19 @@ def test_column_deck_switches_sixteen_tails_on_one_vbn(tmp_path):
 
 
 def test_column_decision_reads_q_and_the_second_read():
-    time = np.linspace(0, 17e-9, 1701)
-    q = np.where(time < 14e-9, 0.0, 1.5)
+    time = np.linspace(0, 20e-9, 2001)
+    q = np.where(time < 18e-9, 0.0, 1.5)
     outp = np.full_like(time, 1.5)
-    outn = np.where(time < 12.5e-9, 1.5, 0.0)
-    vectors = {"time": time, "v(q)": q, "v(xcolumn.outp)": outp, "v(xcolumn.outn)": outn}
+    outn = np.where(time < 17.5e-9, 1.5, 0.0)
+    sae = np.where(time < 17e-9, 0.0, 1.5)
+    rbl, rblb = np.full_like(time, 1.5), np.full_like(time, 1.5)
+    rblb[time > 16e-9] -= 0.006
+    vectors = {"time": time, "v(q)": q, "v(xcolumn.outp)": outp, "v(xcolumn.outn)": outn,
+               "v(sae)": sae, "v(rbl)": rbl, "v(rblb)": rblb}
     decision = offset.column_decision(1.5, 0)(vectors)
     assert decision.high
     assert decision.trace[0][0] > offset.LEAN_FROM_S
+    assert decision.measured == pytest.approx(0.006, abs=1e-9)
     assert not offset.column_decision(1.5, 0, with_lean=False)(dict(vectors, **{"v(q)": 0 * q})).high
     with pytest.raises(offset.OffsetError, match="previous decision q = 1"):
         offset.column_decision(1.5, 1)(vectors)
@@ -337,3 +356,89 @@ def test_column_deck_leaves_the_other_columns_out_on_request(tmp_path):
     columns = [line for line in deck.split("\n") if line.endswith(" colperiph")]
     assert [line.split()[0] for line in columns] == ["xcolumn"]
     assert deck.count("*cwire}") == 2 * offset.BITCELLS
+
+
+# DIFFERENTIAL AT SENSE-ENABLE
+def bitlines(rise_at=17e-9, fall_at=21e-9, end=25e-9):
+    """rbl falling 10 mV/ns and rblb 4 mV/ns from 1.5 V, and sae high from rise_at to fall_at in 100 ps edges."""
+    time = np.linspace(0, end, 25001)
+    rbl = 1.5 - 0.010 * time * 1e9
+    rblb = 1.5 - 0.004 * time * 1e9
+    sae = 1.5 * np.clip((time - rise_at) / 100e-12, 0, 1) * np.clip((fall_at + 100e-12 - time) / 100e-12, 0, 1)
+    return time, rbl, rblb, sae
+
+
+def test_differential_is_read_as_sae_starts_to_rise():
+    time, rbl, rblb, sae = bitlines()
+    # sae crosses 10 % of vdd 10 ps into its edge
+    expected = -0.006 * (17e-9 + 10e-12) * 1e9
+    assert offset.differential_at_sense(time, rbl, rblb, sae, 1.5) == pytest.approx(expected, abs=1e-6)
+    # the sign follows rbl - rblb
+    assert offset.differential_at_sense(time, rblb, rbl, sae, 1.5) == pytest.approx(-expected, abs=1e-6)
+
+
+def test_differential_ignores_the_falling_edge_and_the_first_read():
+    time, rbl, rblb, sae = bitlines(rise_at=10e-9, fall_at=18e-9)
+    # sae is high from before `after`, so only a later rise counts
+    with pytest.raises(offset.OffsetError, match="does not rise"):
+        offset.differential_at_sense(time, rbl, rblb, sae, 1.5)
+    time, rbl, rblb, sae = bitlines()
+    sae[(time > 4e-9) & (time < 9e-9)] = 1.5
+    assert offset.differential_at_sense(time, rbl, rblb, sae, 1.5) == pytest.approx(-0.006 * 17.01, abs=1e-6)
+
+
+def test_differential_needs_one_time_axis():
+    time, rbl, rblb, sae = bitlines()
+    with pytest.raises(offset.OffsetError, match="time axis"):
+        offset.differential_at_sense(time, rbl[:-1], rblb, sae, 1.5)
+
+
+def test_column_decision_fails_without_the_bitlines():
+    time, rbl, rblb, sae = bitlines()
+    q = np.where(time < 18e-9, 0.0, 1.5)
+    with pytest.raises(KeyError):
+        offset.column_decision(1.5, 0, with_lean=False)({"time": time, "v(q)": q, "v(sae)": sae, "v(rbl)": rbl})
+
+
+# SEARCH ON THE MEASURED DIFFERENTIAL
+def measured_decider(gain, shift, threshold, steps):
+    """The bench's differential is gain * drive + shift, and the flip is at measured = threshold."""
+    def decide(drive):
+        measured = gain * drive + shift
+        steps.append(drive)
+        return offset.Decision(measured > threshold, None, measured)
+    return decide
+
+
+@pytest.mark.parametrize("gain, shift, threshold", [(0.8, 0.0115, -0.0123), (1.7, -0.004, 0.0071), (1.12, 0.0, 0.0)])
+def test_search_returns_the_measured_flip(gain, shift, threshold):
+    steps = []
+    found = offset.search(measured_decider(gain, shift, threshold, steps))
+    assert found == pytest.approx(threshold, abs=0.5 * offset.RESOLUTION_V)
+    # a drive's flip alone would be off by a factor of gain or the shift
+    assert len(steps) <= 2 + offset.WIDENINGS + 12
+
+
+def test_search_fails_when_the_measured_differential_falls_with_the_drive():
+    with pytest.raises(offset.OffsetError, match="is not below"):
+        offset.search(lambda drive: offset.Decision(drive > 0.001, None, -drive))
+
+
+def test_search_is_bounded_when_the_measured_bracket_will_not_close():
+    def decide(drive):
+        return offset.Decision(drive > 0.003, None, drive + (0.002 if drive > 0.003 else -0.002))
+    with pytest.raises(offset.OffsetError, match="steps"):
+        offset.search(decide)
+
+
+@pytest.mark.parametrize("others, nfet, pfet", [(15, "w=6.72 ", "w=13.44 "), (0, "w=0.42 ", "w=0.84 ")])
+def test_enable_drivers_follow_the_columns_they_drive(tmp_path, others, nfet, pfet):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt colperiph pre_n sae vbn wr_q d q rbl rblb wbl wblb vdd_precharge vdd vss\n.ends\n")
+    deck = offset.column_deck(tmp_path, tmp_path / "header.spice", netlist, 0, others=others).read_text()
+    for name, node in (("pre", "pre_n"), ("sae", "sae")):
+        last_n = deck.split(f"\nx{name}2n ")[1].split("\n")[0]
+        last_p = deck.split(f"\nx{name}2p ")[1].split("\n")[0]
+        assert last_n.startswith(f"{node} {name}_mid vss") and nfet in last_n
+        assert last_p.startswith(f"{node} {name}_mid vdd") and pfet in last_p
+        assert "w=1.68 " in deck.split(f"\nx{name}1n ")[1].split("\n")[0]

@@ -17,6 +17,9 @@ import rawfile  # noqa: E402
 # The offset is the input differential v(inp) - v(inn) (rbl - rblb in the
 # column) at which the decision flips: below it outp falls and q = 0, above it
 # outn falls and q = 1. A positive offset means inp must sit higher to win.
+# In the column the bitlines float, as in a read, and the differential is the
+# one read as sae starts to rise, so what sae and the tail couple into the
+# bitlines after that counts as offset.
 
 BRACKET_V = 0.040
 RESOLUTION_V = 0.001
@@ -34,8 +37,15 @@ ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timeste
 # COLUMN BENCH
 BITCELLS = 16
 CWIRE_PER_CELL_F = 0.25e-15   # estimated read-bitline wire per cell pitch and line
-SOURCE_OHMS = 5e3             # bitline drive impedance, a read stack at the split
+DRIVE_F = 25e-15              # charge per volt of the bitline pulses, under one bitline
 PRESET_V = 0.2                # first read, one bitline low, sets the previous decision
+SOURCE_OHMS = 5e3             # the other columns' bitline drive
+SENSE_START = 0.1             # share of vdd on sae at which the differential is read
+FIRST_PULSE_S = 2.5e-9        # bitline pulses start after pre_n has risen
+SECOND_PULSE_S = 15.5e-9
+PULSE_S = 0.9e-9              # flat top plus one edge, so charge = current x PULSE_S
+EDGE_S = 50e-12
+HALVINGS = 30                 # bound on the search's steps after its bracket
 PREVIOUS_CHECK_S = 9.9e-9     # q is read here, after the first read and before the second
 LEAN_FROM_S = 16.5e-9         # outputs reset at every corner, sae not yet risen
 AMPLIFIER_OUTPUTS = ("v(xcolumn.outp)", "v(xcolumn.outn)")
@@ -43,6 +53,7 @@ OTHER_COLUMNS = 15            # colperiph instances sharing vbn and sae, as in t
 OTHER_SPLIT_V = 0.2           # their bitlines part by this in both reads, so they decide firmly
 STEP_WINDOW_S = 2e-9          # vbn is watched this long after sae starts to rise
 BIAS_PROBES = ("v(vbn)", "v(sae)")
+BITLINE_PROBES = ("v(rbl)", "v(rblb)")
 # Bounding the step to 50 ps instead of 10 ps moved six ff_hot samples by
 # 0.4 mV at most, under the search's resolution, and ran 2.6 times faster.
 COLUMN_TRAN = "10p 25n 0 50p"
@@ -130,7 +141,8 @@ class Sampler:
 # SEARCH
 class Decision(NamedTuple):
     high: bool
-    trace: tuple = None   # (time, outp, outn) of the deciding read, for the lean
+    trace: tuple = None      # (time, outp, outn) of the deciding read, for the lean
+    measured: float = None   # rbl - rblb as sae starts to rise, where the bench reads it
 
 
 def _evaluation(decision):
@@ -178,12 +190,16 @@ def search(decide, center=0.0, report=lambda *args: None):
     the side the decisions point to. Once the flip is enclosed, or without a
     guess, the bracket is halved, so a misleading lean costs steps but never
     the answer.
+
+    Where the decisions carry the measured differential, the search goes on
+    until the measured values at the bracket's ends are also within
+    RESOLUTION_V, and returns their midpoint.
     """
     def probe(differential):
         decision = decide(differential)
         if not isinstance(decision, Decision):
             decision = Decision(bool(decision))
-        report(differential, decision.high)
+        report(differential, decision)
         return decision
 
     low, high = center - BRACKET_V / 2, center + BRACKET_V / 2
@@ -206,19 +222,35 @@ def search(decide, center=0.0, report=lambda *args: None):
     if at_low.high and not at_high.high:
         raise OffsetError("decision falls as the differential rises: inputs or outputs swapped")
 
+    measured = at_low.measured is not None and at_high.measured is not None
+    if measured and not at_low.measured < at_high.measured:
+        raise OffsetError(f"measured differential {at_low.measured * 1e3:+.2f} mV at the drive {low * 1e3:+.1f} mV "
+                          f"is not below {at_high.measured * 1e3:+.2f} mV at {high * 1e3:+.1f} mV")
+
+    def wide():
+        if high - low > RESOLUTION_V * (1 + 1e-9):
+            return True
+        return measured and abs(at_high.measured - at_low.measured) > RESOLUTION_V * (1 + 1e-9)
+
     delay = lean_delay(at_low, at_high)
     guess = lean_guess(low, lean(at_low, delay), high, lean(at_high, delay))
     reach, direction = (1, -1) if guess is not None else (None, 0)
     margin = 1e-3 * RESOLUTION_V
-    while high - low > RESOLUTION_V * (1 + 1e-9):
+    halvings = 0
+    while wide():
+        if halvings == HALVINGS:
+            raise OffsetError(f"bracket still {abs(at_high.measured - at_low.measured) * 1e3:.2f} mV wide "
+                              f"after {HALVINGS} steps")
+        halvings += 1
         position = None if reach is None else guess + direction * reach * RESOLUTION_V / 2
         if position is None or not low + margin < position < high - margin:
             reach, position = None, 0.5 * (low + high)
-        high_side = probe(position).high
+        decision = probe(position)
+        high_side = decision.high
         if high_side:
-            high = position
+            high, at_high = position, decision
         else:
-            low = position
+            low, at_low = position, decision
         if reach is None:
             continue
         side = -1 if high_side else 1
@@ -228,6 +260,8 @@ def search(decide, center=0.0, report=lambda *args: None):
             direction = 1
         else:
             reach = None
+    if measured:
+        return 0.5 * (at_low.measured + at_high.measured)
     return 0.5 * (low + high)
 
 
@@ -237,7 +271,9 @@ def measure(sampler, start, histories=((None, None),)):
 
     def report(differential, decision):
         steps.append(differential)
-        print(f"step {len(steps)}: {differential * 1e3:+8.3f} mV decides {'high' if decision else 'low'}", file=sys.stderr)
+        read = "" if decision.measured is None else f", {decision.measured * 1e3:+8.3f} mV at sae,"
+        print(f"step {len(steps)}: {differential * 1e3:+8.3f} mV{read} decides {'high' if decision.high else 'low'}",
+              file=sys.stderr)
 
     offsets = []
     try:
@@ -268,6 +304,20 @@ def latch_decision(vdd):
     return decide
 
 
+def differential_at_sense(time, rbl, rblb, sae, vdd, after=LEAN_FROM_S):
+    """rbl - rblb, in V, where sae first rises through SENSE_START of vdd after `after`."""
+    time, rbl, rblb, sae = (np.asarray(vector, dtype=float) for vector in (time, rbl, rblb, sae))
+    if not len(time) == len(rbl) == len(rblb) == len(sae) or len(time) < 2:
+        raise OffsetError("rbl, rblb and sae do not share the time axis")
+    low = sae < SENSE_START * vdd
+    rising = np.flatnonzero(low[:-1] & ~low[1:] & (time[1:] > after))
+    if len(rising) == 0:
+        raise OffsetError(f"sae does not rise through {SENSE_START:g} vdd after {after * 1e9:.1f} ns")
+    index = rising[0]
+    start = np.interp(SENSE_START * vdd, sae[index:index + 2], time[index:index + 2])
+    return float(np.interp(start, time, rbl - rblb))
+
+
 def column_decision(vdd, previous, with_lean=True):
     def decide(vectors):
         time = vectors["time"]
@@ -284,7 +334,8 @@ def column_decision(vdd, previous, with_lean=True):
         if with_lean:
             second = time > LEAN_FROM_S
             trace = tuple(vector[second] for vector in (time, *(vectors[name] for name in AMPLIFIER_OUTPUTS)))
-        return Decision(bool(q > 0.5 * vdd), trace)
+        measured = differential_at_sense(time, vectors["v(rbl)"], vectors["v(rblb)"], vectors["v(sae)"], vdd)
+        return Decision(bool(q > 0.5 * vdd), trace, measured)
     return decide
 
 
@@ -336,6 +387,21 @@ def has_amplifier_outputs(netlist):
     return {"outp", "outn"} <= nets
 
 
+def stage(width):
+    """Size and junctions of a driver stage's device, with end contacts of 0.29 um."""
+    return f"w={width:.4g} l=0.15 ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g}"
+
+
+def pulse_points(first, second):
+    """PWL points of a bitline's two current pulses, in amps per volt of first and second."""
+    points = []
+    for start, volts in ((FIRST_PULSE_S, first), (SECOND_PULSE_S, second)):
+        level = f"{{amps_per_volt*{volts}}}"
+        points += [f"{start * 1e9:g}n 0", f"{(start + EDGE_S) * 1e9:g}n {level}",
+                   f"{(start + PULSE_S) * 1e9:g}n {level}", f"{(start + PULSE_S + EDGE_S) * 1e9:g}n 0"]
+    return " ".join(points)
+
+
 def column_deck(folder, header, netlist, previous, root=ROOT, others=OTHER_COLUMNS):
     """One colperiph with the array's read-bitline loads, a first read that leaves q = previous, then a read at vdiff.
 
@@ -375,27 +441,28 @@ def column_deck(folder, header, netlist, previous, root=ROOT, others=OTHER_COLUM
     # The amplifier resets for 8 ns between the reads, about as long as the
     # macro's low phase gives it. With 3 ns the slow pfets at sf_cold left it
     # part-reset, and the previous decision moved the flip by 11 mV.
-    # Each drives the 16 columns, so its last stage is four times that of the
-    # single-column bench.
+    # The last stage is sized to the columns it drives, 6.72/13.44 um for 16,
+    # so that a lone column sees the same edges as one of 16. The kick that sae
+    # couples into the floating bitlines lands with that edge.
     lines += ["vpre pre_src 0 pwl(0 0 2n 0 2.05n {vdd} 9n {vdd} 9.05n 0 15n 0 15.05n {vdd})",
               "vsae sae_src 0 pwl(0 0 4n 0 4.05n {vdd} 9n {vdd} 9.05n 0 17n 0 17.05n {vdd})"]
+    share = (1 + others) / (1 + OTHER_COLUMNS)
     for name in ("pre", "sae"):
         node_in, node_mid, node_out = f"{name}_src", f"{name}_mid", "pre_n" if name == "pre" else "sae"
-        lines += [f"x{name}1n {node_mid} {node_in} vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94",
-                  f"x{name}1p {node_mid} {node_in} vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.26 ps=7.26",
-                  f"x{name}2n {node_out} {node_mid} vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02",
-                  f"x{name}2p {node_out} {node_mid} vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46"]
+        lines += [f"x{name}1n {node_mid} {node_in} vss vss sky130_fd_pr__nfet_01v8 {stage(1.68)}",
+                  f"x{name}1p {node_mid} {node_in} vdd vdd sky130_fd_pr__pfet_01v8 {stage(3.36)}",
+                  f"x{name}2n {node_out} {node_mid} vss vss sky130_fd_pr__nfet_01v8 {stage(6.72 * share)}",
+                  f"x{name}2p {node_out} {node_mid} vdd vdd sky130_fd_pr__pfet_01v8 {stage(13.44 * share)}"]
 
     # BITLINE DRIVE
-    # Each bitline hangs from its own source through SOURCE_OHMS. The sources
-    # sit at vdd during precharge. For the first read they pull rbl down by
-    # preset (q = 0) or rblb (q = 1), and for the second one bitline by |vdiff|.
-    lines += [f"rdrive_rbl rbl drive_rbl {SOURCE_OHMS:g}",
-              f"rdrive_rblb rblb drive_rblb {SOURCE_OHMS:g}",
-              "vdrive_rbl drive_rbl 0 pwl(0 {vdd} 2n {vdd} 2.1n {vdd-preset*(1-previous)} "
-              "9n {vdd-preset*(1-previous)} 9.1n {vdd} 15n {vdd} 15.1n {vdd-max(0,-vdiff)})",
-              "vdrive_rblb drive_rblb 0 pwl(0 {vdd} 2n {vdd} 2.1n {vdd-preset*previous} "
-              "9n {vdd-preset*previous} 9.1n {vdd} 15n {vdd} 15.1n {vdd-max(0,vdiff)})"]
+    # The bitlines float after precharge, as in a read. A current pulse on
+    # one line, ended before sae rises, sets the differential: rbl for q = 0
+    # and rblb for q = 1 in the first read, and for the second rbl or rblb as
+    # vdiff is negative or positive. DRIVE_F only scales the pulse, since the
+    # differential is read off the bitlines.
+    lines += [f".param amps_per_volt={DRIVE_F / PULSE_S:.6g}",
+              "irbl rbl 0 pwl(0 0 " + pulse_points("preset*(1-previous)", "max(0,-vdiff)") + ")",
+              "irblb rblb 0 pwl(0 0 " + pulse_points("preset*previous", "max(0,vdiff)") + ")"]
 
     # COLUMN AND ARRAY LOAD
     lines += ["xbias vss en vbn vdd vss sa_bias",
@@ -408,7 +475,9 @@ def column_deck(folder, header, netlist, previous, root=ROOT, others=OTHER_COLUM
 
     # OTHER COLUMNS
     # They switch their tails on the same vbn and sae. Their bitlines have the
-    # wire load alone and part by OTHER_SPLIT_V in both reads.
+    # wire load alone and are held through SOURCE_OHMS, so that sae's
+    # coupling into so small a load can't flip them; they part by
+    # OTHER_SPLIT_V in both reads.
     lines += ["vdrive_other drive_other 0 pwl(0 {vdd} 2n {vdd} 2.1n {vdd-%g} 9n {vdd-%g} 9.1n {vdd} "
               "15n {vdd} 15.1n {vdd-%g})" % (OTHER_SPLIT_V, OTHER_SPLIT_V, OTHER_SPLIT_V)]
     for index in range(1, others + 1):
@@ -421,7 +490,7 @@ def column_deck(folder, header, netlist, previous, root=ROOT, others=OTHER_COLUM
                   f"cwire_wbl_{other} wbl_{other} 0 {{{BITCELLS * CWIRE_PER_CELL_F:g}*cwire}}",
                   f"cwire_wblb_{other} wblb_{other} 0 {{{BITCELLS * CWIRE_PER_CELL_F:g}*cwire}}",
                   f"cload_q_{other} q_{other} 0 5f"]
-    saved = ["v(q)", *BIAS_PROBES, *(AMPLIFIER_OUTPUTS if has_amplifier_outputs(text) else ())]
+    saved = ["v(q)", *BIAS_PROBES, *BITLINE_PROBES, *(AMPLIFIER_OUTPUTS if has_amplifier_outputs(text) else ())]
     lines += [".save " + " ".join(saved), ".end"]
     deck = folder / "offset.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -510,7 +579,7 @@ def bench(choice, keep=None):
     deck = column_deck(folder, header, netlist, histories[0][0], others=OTHER_COLUMNS if nominal else 0)
     if keep is not None:
         deck.write_text(mismatch_only(deck.read_text(), set()))
-    probes = ["v(q)", *BIAS_PROBES, *(AMPLIFIER_OUTPUTS if lean else ())]
+    probes = ["v(q)", *BIAS_PROBES, *BITLINE_PROBES, *(AMPLIFIER_OUTPUTS if lean else ())]
     sampler = Sampler(deck, folder, COLUMN_TRAN, probes, histories[0][1])
     offsets, seconds = measure(sampler, start, histories)
     figures = {}
