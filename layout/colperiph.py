@@ -281,22 +281,20 @@ label(MET1, "vss", 0.3, y_vss0)
 # ==== SENSE AMPLIFIER ====
 centre = PITCH / 2
 
-# tail and switch, with the vbn, shield and sae buses above them
+# tail and switch, with the vbn and sae buses and their vss shields above them
 y_tail = y_vss1 + 0.55
 tail_top = y_tail + max(TAIL[0], SWITCH[0])
-# A vss track separates vbn from sae. Side by side, the two buses coupled
-# the sae edge of every column onto vbn.
-vbn_y, shield_y, sae_y = tail_top + PAD, tail_top + PAD + 0.4, tail_top + PAD + 0.8
+# Vss tracks flank sae, because its edge otherwise couples onto vbn below and
+# into the inp track above, and so into rbl more than rblb.
+vbn_y, shield_y, sae_y, guard_y = (tail_top + PAD + 0.4 * k for k in range(4))
 # Two fingers each keep the first cut's height, and LVS merges them into the
-# schematic's xtail and xsw. Both sit 0.1 um right of the centre line to keep
-# the sae contacts clear of the inp contacts just above them.
+# schematic's xtail and xsw.
 fingers = 2 * END + 2 * SWITCH[1] + MID
-split = centre + 0.1
-switch = Strip(split - 0.135 - fingers, tail_top - SWITCH[0], "n", SWITCH,
+switch = Strip(centre - 0.135 - fingers, tail_top - SWITCH[0], "n", SWITCH,
                ["ntail", ("sae", sae_y), "cs", ("sae", sae_y), "ntail"])
-tail = Strip(split + 0.135, tail_top - TAIL[0], "n", TAIL, ["ntail", ("vbn", vbn_y), "vss", ("vbn", vbn_y), "ntail"])
+tail = Strip(centre + 0.135, tail_top - TAIL[0], "n", TAIL, ["ntail", ("vbn", vbn_y), "vss", ("vbn", vbn_y), "ntail"])
 tail.reach(2, y_vss1)
-x_cs, x_sae = centre - 0.6, centre
+x_cs, x_stub, x_sae = centre - 0.6, centre + 0.6, centre
 # tracks near the top, so that they stay on the diffusion if the tail is narrowed
 wire(tail_top - 0.4, drops=[switch.sd[2]], vias=[x_cs])
 wire(tail_top - 0.8, drops=[switch.sd[0], switch.sd[4], tail.sd[0], tail.sd[4]])
@@ -308,7 +306,7 @@ label(MET1, "vbn", 0.3, vbn_y)
 label(MET1, "sae", 0.3, sae_y)
 
 # input pair, ABBA, between two shorted dummies
-pair_y = sae_y + 1.13
+pair_y = guard_y + 1.13
 inp_y, inn_y = pair_y - PAD - 0.4, pair_y - PAD
 # Two mirrored strips, so that xn and xp each get two end diffusions and
 # equal wiring; a shared ABBA strip would leave xp with half of xn's junction.
@@ -324,17 +322,32 @@ for x0 in (pair_a.x0 - 0.27 - dummy, pair_b.x1 + 0.27):
     strip.reach(0, y_vss1)
     strip.reach(2, y_vss1)
     dummies.append(strip)
-wire(shield_y, drops=[dummies[0].sd[0], dummies[0].sd[2], dummies[1].sd[0], dummies[1].sd[2]], span=(0, PITCH))
+for y in (shield_y, guard_y):
+    wire(y, drops=[dummies[0].sd[0], dummies[0].sd[2], dummies[1].sd[0], dummies[1].sd[2]], span=(0, PITCH))
 x_xn, x_xp = centre - 1.55, centre + 1.55
 span = (pair_a.sd[0] - 0.17, pair_b.sd[4] + 0.17)
+
+# tracks over the pair
+pair_guard_y, cs_low_y, xn_y, xp_y, cs_high_y = (inn_y + 0.4 * k for k in range(1, 6))
+# A vss track keeps the lower cs track off inn, as the guard keeps sae off inp.
+wire(pair_guard_y, drops=[dummies[0].sd[2], dummies[1].sd[0]])
 # cs above and below, so that xn and xp see the same neighbours
-wire(pair_y + 0.3, drops=[pair_a.sd[2], pair_b.sd[2]], vias=[x_cs], span=span)
-wire(pair_y + 1.5, drops=[pair_a.sd[2], pair_b.sd[2]], span=span)
-wire(pair_y + 0.7, drops=[pair_a.sd[0], pair_b.sd[4]], vias=[x_xn], span=span)
-wire(pair_y + 1.1, drops=[pair_a.sd[4], pair_b.sd[0]], vias=[x_xp], span=span)
-wire(inp_y, drops=[pair_a.gates[0], pair_b.gates[1]], vias=[x_rbl])
-wire(inn_y, drops=[pair_a.gates[1], pair_b.gates[0]], vias=[x_rblb])
-column(x_cs, tail_top - 0.4, pair_y + 0.3)
+wire(cs_low_y, drops=[pair_a.sd[2], pair_b.sd[2]], vias=[x_cs, x_stub], span=span)
+wire(cs_high_y, drops=[pair_a.sd[2], pair_b.sd[2]], span=span)
+wire(xn_y, drops=[pair_a.sd[0], pair_b.sd[4]], vias=[x_xn], span=span)
+wire(xp_y, drops=[pair_a.sd[4], pair_b.sd[0]], vias=[x_xp], span=span)
+
+# input tracks and cs columns
+inp_span = (x_rbl - 0.17, pair_b.gates[1] + 0.17)
+wire(inp_y, drops=[pair_a.gates[0], pair_b.gates[1]], vias=[x_rbl], span=inp_span)
+# inn's track is the mirror image of inp's, so that the two mirrored cs
+# columns couple into both alike.
+wire(inn_y, drops=[pair_a.gates[1], pair_b.gates[0]], vias=[x_rblb], span=(PITCH - inp_span[1], PITCH - inp_span[0]))
+column(x_cs, tail_top - 0.4, cs_low_y)
+# The right cs column stops over the guard, because below it the column would
+# need a cs track over the tail's vbn gates.
+column(x_stub, cs_low_y)
+box(MET2, x_stub - TRACK / 2, guard_y, x_stub + TRACK / 2, cs_low_y)
 
 # latch: lvt nfets, then the pfets and reset switches
 latch_y = pair_y + PAIR[0] + 0.6
@@ -377,8 +390,8 @@ wire(p_in, drops=[rs_on.sd[0], p_n.sd[2]], vias=[x_outn])
 wire(p_in, drops=[p_p.sd[0], rs_op.sd[2]], vias=[x_outp])
 wire(p_above, drops=[rs_xn.reach(0, p_above)], vias=[x_xn])
 wire(p_above, drops=[rs_xp.reach(2, p_above)], vias=[x_xp])
-column(x_xn, pair_y + 0.7, l_mid, p_above)
-column(x_xp, pair_y + 1.1, l_mid, p_above)
+column(x_xn, xn_y, l_mid, p_above)
+column(x_xp, xp_y, l_mid, p_above)
 column(x_outn, mid_y, l_out, outn_y, p_in)
 column(x_outp, set_y, l_out, outp_y, p_in)
 column(x_sae, sae_y, reset_y)
