@@ -46,7 +46,9 @@ SECOND_PULSE_S = 15.5e-9
 PULSE_S = 0.9e-9              # flat top plus one edge, so charge = current x PULSE_S
 EDGE_S = 50e-12
 HALVINGS = 30                 # bound on the search's steps after its bracket
-PREVIOUS_CHECK_S = 9.9e-9     # q is read here, after the first read and before the second
+# q is read just before the second read. At sf_cold a slow mismatch sample's
+# first decision reached q only after sae had fallen.
+PREVIOUS_CHECK_S = 16.5e-9
 LEAN_FROM_S = 16.5e-9         # outputs reset at every corner, sae not yet risen
 AMPLIFIER_OUTPUTS = ("v(xcolumn.outp)", "v(xcolumn.outn)")
 OTHER_COLUMNS = 15            # colperiph instances sharing vbn and sae, as in the macro
