@@ -191,11 +191,13 @@ def test_pulses_end_before_the_lean_and_the_first_sae():
     points = offset.pulse_points("a", "b").split()
     times = [float(word[:-1]) * 1e-9 for word in points[0::2]]
     assert times == sorted(times)
-    assert times[3] < 4e-9 and times[4] > 2.1e-9          # first pulse after pre_n, before sae
+    # the first pulse starts after pre_n has risen and goes on into sae, but ends before sae falls
+    assert times[0] > 2.1e-9 and 4.1e-9 < times[3] < 9e-9
+    # the second starts after pre_n and ends before sae rises
     assert 15.1e-9 < times[4] and times[7] < offset.LEAN_FROM_S
-    # charge is the current times PULSE_S
-    ramp = times[1] - times[0]
-    assert (times[2] - times[1]) + ramp == pytest.approx(offset.PULSE_S)
+    # the second pulse's charge is the current times PULSE_S
+    ramp = times[5] - times[4]
+    assert (times[6] - times[5]) + ramp == pytest.approx(offset.PULSE_S)
 
 
 def test_lean_needs_the_amplifier_outputs(tmp_path):

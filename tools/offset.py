@@ -45,6 +45,10 @@ FIRST_PULSE_S = 2.5e-9        # bitline pulses start after pre_n has risen
 SECOND_PULSE_S = 15.5e-9
 PULSE_S = 0.9e-9              # flat top plus one edge, so charge = current x PULSE_S
 EDGE_S = 50e-12
+# The first read's pulse goes on 1.4 ns into sae, as a read stack would. At
+# sf_cold a slow sample's amplifier, with the pulse ended before sae, had not
+# set q before sae fell.
+PRESET_PULSE_S = 3.0e-9
 HALVINGS = 30                 # bound on the search's steps after its bracket
 # q is read just before the second read. At sf_cold a slow mismatch sample's
 # first decision reached q only after sae had fallen.
@@ -397,10 +401,10 @@ def stage(width):
 def pulse_points(first, second):
     """PWL points of a bitline's two current pulses, in amps per volt of first and second."""
     points = []
-    for start, volts in ((FIRST_PULSE_S, first), (SECOND_PULSE_S, second)):
+    for start, length, volts in ((FIRST_PULSE_S, PRESET_PULSE_S, first), (SECOND_PULSE_S, PULSE_S, second)):
         level = f"{{amps_per_volt*{volts}}}"
         points += [f"{start * 1e9:g}n 0", f"{(start + EDGE_S) * 1e9:g}n {level}",
-                   f"{(start + PULSE_S) * 1e9:g}n {level}", f"{(start + PULSE_S + EDGE_S) * 1e9:g}n 0"]
+                   f"{(start + length) * 1e9:g}n {level}", f"{(start + length + EDGE_S) * 1e9:g}n 0"]
     return " ".join(points)
 
 
@@ -458,8 +462,8 @@ def column_deck(folder, header, netlist, previous, root=ROOT, others=OTHER_COLUM
 
     # BITLINE DRIVE
     # The bitlines float after precharge, as in a read. A current pulse on
-    # one line, ended before sae rises, sets the differential: rbl for q = 0
-    # and rblb for q = 1 in the first read, and for the second rbl or rblb as
+    # one line sets the differential: rbl for q = 0 and rblb for q = 1 in the
+    # first read, and in the second, ended before sae rises, rbl or rblb as
     # vdiff is negative or positive. DRIVE_F only scales the pulse, since the
     # differential is read off the bitlines.
     lines += [f".param amps_per_volt={DRIVE_F / PULSE_S:.6g}",

@@ -518,10 +518,62 @@ sae onto the bitlines.
 
 ## sae couples unevenly onto the drawn bitlines
 
-In the drawn column sae couples 0.57 fF onto rbl and 0.20 fF onto rblb, so
-a read of a 0 loses 30 to 60 mV of split against a read of a 1 (155 against
-192 mV at fs_hot, model bench's column reads). This is why bl_split is
-155 mV at fs_hot. It is not mended; the split rows hold with it.
+In the first drawing of the column the sae bus ran 0.4 um below the inp
+track, so sae coupled 0.572 fF into rbl against 0.196 fF into rblb. The
+lower cs track over the pair faced the inn track, and the single cs column
+crossed the two input tracks over unequal lengths, so cs coupled 0.326 fF
+into rbl against 0.436 fF into rblb. In a read both bitlines float, and
+when sae rises these lifted rbl against rblb by about 17 mV before the pair
+decided, so the amplifier favoured rbl. The same coupling cost a read of a
+0 some 30 to 60 mV of split against a read of a 1.
+
+We drew a full-width vss guard track between the sae bus and the inp track
+and a vss track between the inn track and the lower cs track. The inn track
+is now the mirror image of the inp track, and cs reaches the pair on two
+met2 columns mirrored about the centre line. The extraction gives sae
+0.090 fF into rbl and 0.108 fF into rblb, and cs 0.301 and 0.302 fF. The
+cell grew by 0.4 um to 31.29 um, and no device or junction changed.
+
+## Offset bench held the bitlines
+
+The offset bench hung each bitline from an ideal source through 5 kOhm.
+That drained whatever sae and the tail coupled into the bitlines within
+about 0.2 ns, so the bench could not see the uneven coupling above, and the
+extracted column's nominal offset came out near 0.2 mV. The bench now
+releases the bitlines with the real precharge and sets the differential
+with a current pulse on one line that ends before sae rises. Both lines
+then float on the array's load as in a read, and the offset is the
+differential read where sae crosses 10 % of vdd.
+
+On the first drawing this bench gave a nominal offset at tt of -11.7 mV
+after a 0 and -21.0 mV after a 1. The mismatch runs on both drawings are
+in the table, 40 samples at each corner from `signoff sim -j 7
+signoff/sram.toml offset --samples 40` (2026-12-26). RUNS_TABLE
+
+Two details of the bench changed with it:
+
+- A mismatch sample runs one column, so the last stage of the pre_n and sae
+  drivers is now sized to the columns it drives. With the 16 columns'
+  drivers on one column, the nominal offset at tt was -16.6 and -21.1 mV
+  after a 0 and a 1; with the scaled drivers it is -14.1 and -21.7 mV,
+  against -11.7 and -21.0 mV with 16 columns.
+- With floating bitlines the common mode of the pair's gates falls as cs
+  falls, which slows the decision. At sf_cold two samples brought their
+  first decision to q only after sae had fallen, so the bench now checks q
+  just before the second read.
+
+## Decision remembers the previous one at tt
+
+With floating bitlines the offset depends on the previous decision. In the
+nominal runs on the mended drawing it is +8.6 mV after a 0 and -0.4 mV
+after a 1 at tt, while the two agree within 0.9 mV at the other four
+corners. Over the 40 samples at tt, the 20 measured after a 0 have a mean
+of +7.0 mV and those after a 1 +2.4 mV. The held bench showed no such
+difference (0.25 mV at tt). The output latch loads outp and outn unequally,
+and by a state that follows q, since rst drives four gates and set two; we
+have not shown by a run that this is the cause. The samples alternate the
+previous decision by the parity of their seed, so the row's spread includes
+it.
 
 ## The model's latches opened in the high phase
 
