@@ -444,3 +444,13 @@ def test_enable_drivers_follow_the_columns_they_drive(tmp_path, others, nfet, pf
         assert last_n.startswith(f"{node} {name}_mid vss") and nfet in last_n
         assert last_p.startswith(f"{node} {name}_mid vdd") and pfet in last_p
         assert "w=1.68 " in deck.split(f"\nx{name}1n ")[1].split("\n")[0]
+
+
+@pytest.mark.parametrize("with_lean", [True, False])
+def test_column_decision_reads_only_the_saved_probes(with_lean):
+    time, rbl, rblb, sae = bitlines()
+    q = np.where(time < 18e-9, 0.0, 1.5)
+    values = {"v(q)": q, "v(sae)": sae, "v(rbl)": rbl, "v(rblb)": rblb, "v(vbn)": 0 * q + 0.7,
+              "v(xcolumn.outp)": 0 * q + 1.5, "v(xcolumn.outn)": np.where(time < 17.5e-9, 1.5, 0.0)}
+    vectors = {"time": time, **{name: values[name] for name in offset.column_probes(with_lean)}}
+    assert offset.column_decision(1.5, 0, with_lean=with_lean)(vectors).high

@@ -366,8 +366,7 @@ def nominal_offset(folder, header, netlist, vdd):
     """The nominal offset by tools/offset.py's bisection, one column alone."""
     lean = offset.has_amplifier_outputs(netlist.read_text())
     deck = offset.column_deck(folder, header, netlist, OFFSET_PREVIOUS, others=0)
-    probes = ["v(q)", *offset.BIAS_PROBES, *(offset.AMPLIFIER_OUTPUTS if lean else ())]
-    sampler = offset.Sampler(deck, folder, offset.COLUMN_TRAN, probes,
+    sampler = offset.Sampler(deck, folder, offset.COLUMN_TRAN, offset.column_probes(lean),
                              offset.column_decision(vdd, OFFSET_PREVIOUS, with_lean=lean))
     offsets, _ = offset.measure(sampler, time.monotonic())
     return offsets[0]

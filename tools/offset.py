@@ -324,6 +324,11 @@ def differential_at_sense(time, rbl, rblb, sae, vdd, after=LEAN_FROM_S):
     return float(np.interp(start, time, rbl - rblb))
 
 
+def column_probes(with_lean=True):
+    """The vectors that column_decision reads."""
+    return ["v(q)", *BIAS_PROBES, *BITLINE_PROBES, *(AMPLIFIER_OUTPUTS if with_lean else ())]
+
+
 def column_decision(vdd, previous, with_lean=True):
     def decide(vectors):
         time = vectors["time"]
@@ -496,7 +501,7 @@ def column_deck(folder, header, netlist, previous, root=ROOT, others=OTHER_COLUM
                   f"cwire_wbl_{other} wbl_{other} 0 {{{BITCELLS * CWIRE_PER_CELL_F:g}*cwire}}",
                   f"cwire_wblb_{other} wblb_{other} 0 {{{BITCELLS * CWIRE_PER_CELL_F:g}*cwire}}",
                   f"cload_q_{other} q_{other} 0 5f"]
-    saved = ["v(q)", *BIAS_PROBES, *BITLINE_PROBES, *(AMPLIFIER_OUTPUTS if has_amplifier_outputs(text) else ())]
+    saved = column_probes(has_amplifier_outputs(text))
     lines += [".save " + " ".join(saved), ".end"]
     deck = folder / "offset.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -585,7 +590,7 @@ def bench(choice, keep=None):
     deck = column_deck(folder, header, netlist, histories[0][0], others=OTHER_COLUMNS if nominal else 0)
     if keep is not None:
         deck.write_text(mismatch_only(deck.read_text(), set()))
-    probes = ["v(q)", *BIAS_PROBES, *BITLINE_PROBES, *(AMPLIFIER_OUTPUTS if lean else ())]
+    probes = column_probes(lean)
     sampler = Sampler(deck, folder, COLUMN_TRAN, probes, histories[0][1])
     offsets, seconds = measure(sampler, start, histories)
     figures = {}
