@@ -98,8 +98,9 @@ where the covering part is not built yet, the case is on the pending list
      - tools/gmid.py prints the predicted sigma of each matched pair.
        offset.vos_mv over 40 samples at every corner (sa_offset row). The
        smallest split over a column run with mismatch is not built yet
-       (pending key column_mismatch_split). Status: met at every corner. The worst 3-sigma bound is
-       25.6 mV at ff_hot (doc/sense_amp.md). The first latch nfets
+       (pending key column_mismatch_split). Status: met at every corner, with
+       the bitlines floating. The worst 3-sigma bound is 24.1 mV at ff_hot
+       (CI run of d03604b, doc/sense_amp.md). The first latch nfets
        (1.0/0.5 um) gave 30.5 mV at tt and were widened to 2.0/0.5 um.
    * - R7
      - serious
@@ -107,8 +108,9 @@ where the covering part is not built yet, the case is on the pending list
      - One ngspice process per sample, driven step by step by
        tools/offset.py, which reads a raw file per step.
      - tests/test_offset.py asserts one ngspice start per sample, and the
-       offset bench prints seconds_per_sample. Status: 9 to 19 s a sample with two or three samples
-       side by side, about 5 reads a sample.
+       offset bench prints seconds_per_sample. Status: 12.5 s and 6.2 reads
+       a sample on average, three samples side by side (CI run of
+       d03604b).
    * - R8
      - serious
      - In this kit sf moves the nfet fast and the pfet slow, and fs the
@@ -315,3 +317,9 @@ README.
        instants (acm_source_agreement, acm_drain_agreement, within 20 mV).
        Status: within 7.6 mV at every corner (sign-off run of commit
        7fb2d37) and within 16.2 mV at the crossings.
+   * - C13
+     - serious
+     - Offset bench held bitlines through 5 kOhm, hiding uneven sae and cs
+       coupling into floating bitlines (32.9 mV, ff_hot).
+     - Vss tracks shield the input tracks; mirrored cs columns.
+     - sa_offset, floating bitlines: 24.1 mV (ff_hot), CI run of d03604b.

@@ -101,17 +101,24 @@ def offset_samples(run, corner):
     return np.array([figure(folder / "command.log", "vos_mv") for folder in folders])
 
 
+def offset_bins(samples):
+    """2 mV bins, symmetric, out to the 30 mV limits or the farthest sample."""
+    reach = 2 * np.ceil(max(30, np.abs(samples).max()) / 2)
+    return np.arange(-reach, reach + 1, 2)
+
+
 def offset_distribution(run, output):
     spreads = {corner: offset_samples(run, corner) for corner in CORNERS}
     corner = max(CORNERS, key=lambda name: np.abs(spreads[name]).max())
     samples = spreads[corner]
     plt.figure(figsize=SIZE)
-    plt.hist(samples, bins=np.arange(-16, 17, 2), edgecolor="k")
+    bins = offset_bins(samples)
+    plt.hist(samples, bins=bins, edgecolor="k")
     for limit in (-30, 30):
         plt.axvline(limit, color="k", linestyle="--", linewidth=1)
     plt.xlabel(f"offset at {corner}, extracted column (mV)")
     plt.ylabel("samples of 40")
-    plt.xlim(-32, 32)
+    plt.xlim(bins[0] - 2, bins[-1] + 2)
     plt.tight_layout()
     plt.savefig(output, dpi=DPI)
     plt.close()

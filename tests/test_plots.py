@@ -2,6 +2,7 @@ import pathlib
 import shutil
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -74,3 +75,12 @@ def test_butterfly_takes_the_smallest_margin_in_either_order(tmp_path, order):
     (tmp_path / "spec/values.csv").write_text("\n".join(lines) + "\n")
     with pytest.raises(plots.rawfile.RawError, match="sf_cold_vdd_1.2"):
         plots.hold_butterfly(tmp_path, tmp_path / "hold.png")
+
+
+@pytest.mark.parametrize("samples", [[-13.2, 24.1, 3.0], [24.1, -13.2], [-41.3, 5.0], [31.0, -2.0]])
+def test_offset_bins_hold_every_sample(samples):
+    bins = plots.offset_bins(np.array(samples))
+    counts, _ = np.histogram(samples, bins=bins)
+    assert counts.sum() == len(samples)
+    assert bins[0] <= -30 and bins[-1] >= 30 and bins[0] == -bins[-1]
+    assert np.allclose(np.diff(bins), 2)

@@ -81,30 +81,45 @@ operation every high phase refreshes it.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit d19af91 (2026-12-26, 78 minutes on 8 cores). It ran `signoff run -j
-3 signoff/column.toml`, which ended SIGNOFF PASS, beside `signoff run -j 5
-signoff/sram.toml`, which ended SIGNOFF OPEN with its one failure
-(sa_drain_margin) on the pending list and its three planted faults caught.
-The column periphery is simulated as its extraction everywhere except in
-sa_op, whose own column is built from the schematic parts it probes, and
-every other block is judged on its schematic. "Worst" is the worst of the
-five corners, or of the corners that the row names. doc/datasheet.md has
-every row at every corner.
+commit d19af91 (2026-12-26, 78 minutes on 8 cores), except the rows named
+in the next paragraph. It ran `signoff run -j 3 signoff/column.toml`,
+which ended SIGNOFF PASS, beside `signoff run -j 5 signoff/sram.toml`,
+which ended SIGNOFF OPEN with its one failure (sa_drain_margin) on the
+pending list and its three planted faults caught. The column periphery is
+simulated as its extraction everywhere except in sa_op, whose own column
+is built from the schematic parts it probes, and every other block is
+judged on its schematic. "Worst" is the worst of the five corners, or of
+the corners that the row names. doc/datasheet.md has every row at every
+corner.
+
+After that run the drawn column's input tracks were shielded from sae and
+the tail node, and the offset bench now lets the bitlines float as in a
+read (doc/colperiph_layout.md, doc/sense_amp.md). The two offset rows come
+from the CI run of commit d03604b (2026-12-27), whose `signoff run -j 3
+signoff/column.toml` ended SIGNOFF PASS. The column-bench rows (split at
+sae, sae fall margin and the kickback row without mismatch) come from
+`signoff sim signoff/sram.toml column --samples 0` on that commit. The
+macro's own sign-off (signoff/sram.toml) has not finished on that commit.
+On the machine that ran it, each march run took over 20 minutes against
+about 12 in the run of d19af91, and passed its 20-minute limit, so the rows of the march, the
+first reads, the model, the address test, the leakage, the energy and the
+mismatch runs of the column bench are still those of d19af91, on the
+previous drawing.
 
 | figure | limit | tt | worst | met |
 |---|---|---|---|---|
 | bit errors, checkerboard and inverse | 0 | 0 | 0, every corner | yes |
 | read access time (march) | 8 ns | 1.91 ns | 5.15 ns, sf_cold | yes |
-| read-bitline split at sae (column) | at least 90 mV | 342 mV | 155 mV, fs_hot | yes |
+| read-bitline split at sae (column) | at least 90 mV | 354 mV | 163 mV, fs_hot | yes |
 | split at sae, 20 mismatch samples (column) | at least 90 mV | | 127 mV, fs_hot | yes |
 | split at sae in the march | at least 90 mV | 365 mV | 157 mV, fs_hot | yes |
-| sense-amplifier offset, 3 sigma of 40 samples, extracted | 30 mV | -13.3, +10.8 mV | -15.5 mV, ff_hot | yes |
+| sense-amplifier offset, 3 sigma of 40 samples, extracted, floating bitlines | 30 mV | -13.2, +22.4 mV | +24.1 mV, ff_hot | yes |
 | hold SNM at 1.2 V | at least 200 mV | 505 mV | 400 mV, sf_cold | yes |
 | standby leakage per bit, zeros held at q | 10 nA at ff_hot | | 7.69 nA, ff_hot | yes |
 | read energy per word | 6 pJ at tt | 5.50 and 5.51 pJ | tt only | yes |
 | write margin at fs_hot | at least 120 mV | | 295 mV | yes |
 | clock to read enable | 0.9 ns | 0.225 ns | 0.80 ns, ss_cold | yes |
-| sae fall margin after the output latch has captured | at least 0.2 ns | 1.30 ns | 0.98 ns, ff_hot | yes |
+| sae fall margin after the output latch has captured | at least 0.2 ns | 1.28 ns | 0.97 ns, ff_hot | yes |
 | sense-amplifier tail margin (sa_op) | at least 50 mV | 247 mV | 54 mV, ss_cold | yes |
 | sense-amplifier drain margin (sa_op) | at least 50 mV | 81 mV | 25 mV, fs_hot | no |
 | pair inversion level at sae (sa_op) | 6 to 25 | 20.4 | 8.2 to 24.5 | yes |
@@ -114,9 +129,9 @@ every row at every corner.
 | first read after a write or idle cycles, bit errors | 0 | 0 | 0, every corner | yes |
 | vbn at that read against settled | within 10 mV | -1.7 mV | -3.1 mV, ss_cold | yes |
 | bit errors, one-hot address test | 0 | 0 | tt only | yes |
-| offset, 3 sigma (stretch) | 20 mV | 13.3 mV | 15.5 mV, ff_hot | yes |
+| offset, 3 sigma (stretch) | 20 mV | 22.4 mV | 24.1 mV, ff_hot | no, met at ss_cold and sf_cold only |
 | bit errors at 1.1 V (stretch) | 0 | 0 | tt only | yes |
-| bitline differential left by kickback during the decision | at least 90 mV | 349 mV | 159 mV, fs_hot; 131 mV under mismatch | yes |
+| bitline differential left by kickback during the decision | at least 90 mV | 361 mV | 167 mV, fs_hot; 131 mV under mismatch | yes |
 | model access time against a whole-macro transistor read | within 10 % | 3.4 % | 4.95 %, sf_cold | yes |
 | model's split at sae | at least 90 mV | 363 mV | 175 mV, fs_hot | yes |
 | logic bench around the model, failures | 0 | 0 in 517 checks | | yes |

@@ -42,19 +42,19 @@ The input tracks lie between two vss tracks, so that sae and cs reach rbl and rb
 - a vss track along the pair's lower edge separates the lower cs track from the inn track, and the cs, xn and xp tracks above it keep their order;
 - the inn track is the mirror image of the inp track about the centre line, and cs reaches the pair on two mirrored met2 columns at 0.6 um either side of it.
 
-The right cs column stops over the guard, because below it the column would need a cs track over the tail's vbn gates. The sae column runs on the centre line. The couplings into the read bitlines are summed below from the extraction of `signoff extract signoff/column.toml colperiph`, for the previous drawing and this one:
+The right cs column stops over the guard, because below it the column would need a cs track over the tail's vbn gates. The sae column runs on the centre line. The couplings into the read bitlines, summed from the extraction of `signoff extract signoff/column.toml colperiph`, are:
 
-| Net | Previous drawing, into rbl / rblb (fF) | This drawing, into rbl / rblb (fF) |
+| Net | Into rbl (fF) | Into rblb (fF) |
 |---|---|---|
-| sae | 0.572 / 0.196 | 0.090 / 0.108 |
-| cs | 0.326 / 0.436 | 0.301 / 0.302 |
-| pre_n | 0.337 / 0.165 | 0.337 / 0.165 |
-| vbn | 0.006 / 0.012 | 0.003 / 0.009 |
-| outn / outp | 0.898 / 0.870 | 0.893 / 0.865 |
-| xn / xp | 0.679 / 0.635 | 0.661 / 0.617 |
-| vss | 0.692 / 0.442 | 1.261 / 1.016 |
+| sae | 0.090 | 0.108 |
+| cs | 0.301 | 0.302 |
+| pre_n | 0.337 | 0.165 |
+| vbn | 0.003 | 0.009 |
+| outn, outp | 0.893 (outn) | 0.865 (outp) |
+| xn, xp | 0.661 (xn) | 0.617 (xp) |
+| vss | 1.261 | 1.016 |
 
-The outn and xn figures are into rbl and the outp and xp figures into rblb, because each of these nets couples mainly into the bitline on its own side. The new tracks and the second cs column add load, so sae now carries 6.2 fF of wiring against 5.9 fF, and cs 4.6 fF against 3.8 fF.
+pre_n's uneven coupling moves the bitlines while the precharge turns off, before the differential is read, so it does not reach the offset. The outn, xn and sae differences together would lift rblb against rbl by about 3 mV during a decision, which is close to the extracted offset's mean of about +4 mV (below); we have not confirmed that with a run. sae carries 6.2 fF of wiring and cs 4.6 fF.
 
 ## Ports
 
@@ -75,37 +75,46 @@ The outn and xn figures are into rbl and the outp and xp figures into rblb, beca
 
 | Figure | Value | Command |
 |---|---|---|
-| DRC, KLayout deck and Magic full rules | 0 errors | `signoff run signoff/column.toml --only drc,lvs,pex` |
+| DRC, KLayout deck and Magic full rules | 0 errors | CI run of commit d03604b, `signoff run -j 3 signoff/column.toml` |
 | LVS, netgen | 43 devices and 13 ports match (tail and switch fingers merged, 2 dummies dropped) | same run |
 | colperiph.area_um2 | 221.63 | same run |
 | colperiph.wiring_fF | 60.05 (sae 6.2, outn 6.1, outp 5.9, xn 3.9, xp 3.6, cs 4.6, vbn 2.0) | same run; each net's capacitors summed from build/extracted/colperiph.spice |
-| planted fault tests/faults/tail_source_open.patch | caught by LVS | `signoff run signoff/column.toml --only faults` |
+| planted fault tests/faults/tail_source_open.patch | caught by LVS | same run |
 
 ## Schematic against extraction
 
-These runs are of the drawing with the 8.0/0.15 tail and the 5.0/0.15 switch, at tt, nominal (no mismatch), with the macro configuration and the extracted column unless marked schematic. The schematic runs add `--schematic`.
+These runs are nominal (no mismatch), with the macro configuration on commit
+d03604b (2026-12-27), on the extracted column unless marked schematic. The
+schematic runs add `--schematic`.
 
-| Figure | Schematic | Extracted | Command |
+| Figure | Schematic, tt | Extracted, tt | Command |
 |---|---|---|---|
-| column.split_mv | 447.9 | 459.2 | `signoff sim signoff/sram.toml column --corner tt --samples 0` |
-| column.t_clk_en_ns | 0.2200 | 0.2200 | same |
-| column.t_clk_sae_ns | 0.754 | 0.837 | same |
+| column.split_mv | 348.6 | 353.8 | `signoff sim signoff/sram.toml column --corner tt --samples 0` |
+| column.t_clk_en_ns | 0.2249 | 0.2249 | same |
+| column.t_clk_sae_ns | 0.707 | 0.765 | same |
+| column.sae_fall_margin_ns | 1.698 | 1.284 | same |
+| column.bl_decision_mv | 354.5 | 361.2 | same |
 | column.read_errors | 0 | 0 | same |
-| column.sae_fall_margin_ns | 1.537 | not measured | same |
-| offset.vos_mv | 0.10 | 0.17 | `signoff sim signoff/sram.toml offset --corner tt --samples 0` |
-| offset.vbn_step_mv | 11.8 | 13.4 | same |
 
-The extracted column figures are the deck's own prints in run.log. Its post-processing (tools/column.py) stops on the extracted netlist, because the run saves the latch node as v(xcolumn.xol_qr) and the script reads v(xcolumn.xol.qr), so bl_split, sae_fall_margin and the other rows of that post are not measured there. Clock to sae is 82 ps later on the extraction, from the 5.9 fF of wiring on sae in each column.
+Clock to sae is 58 ps later on the extraction, from the 6.2 fF of wiring on
+sae in each column, and the later sae leaves 0.41 ns less between the
+output latch's capture and sae's fall. On the extraction the column bench
+gives a split at sae of 353.8, 325.7, 369.5, 479.1 and 162.96 mV at tt,
+ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim signoff/sram.toml column
+--samples 0`, the five corners).
 
-At the 1.2 V corners the nominal offset moves by about +2 to +4 mV on the extraction, close to the resolution of the bench's search. The previous drawing's 40-sample means moved the same way. These runs were made before the input tracks were shielded, when the sae bus ran beside the inp track and coupled 0.57 fF into rbl against 0.20 fF into rblb. The drawing now couples sae 0.090 fF into rbl and 0.108 fF into rblb, and cs 0.301 and 0.302 fF. The offset has not been simulated on it yet.
+The nominal offset depends on the decision left by the previous read
+(doc/sense_amp.md). With the 16 columns of the offset bench's nominal run
+(`signoff sim signoff/sram.toml offset --samples 0`, the five corners, and
+the same with `--schematic`):
 
-| Corner | vos_mv, schematic | vos_mv, extracted | vbn_step_mv, schematic | vbn_step_mv, extracted |
-|---|---|---|---|---|
-| tt | 0.10 | 0.17 | 11.8 | 13.4 |
-| ss_cold | -1.02 | 2.74 | 6.6 | 7.4 |
-| fs_hot | 0.27 | 2.42 | 6.8 | 8.1 |
-
-The ss_cold and fs_hot rows come from `signoff sim signoff/sram.toml offset --corner ss_cold,fs_hot --samples 0 -j 2`, with `--schematic` for the schematic columns.
+| Corner | after a 0, schematic (mV) | after a 1, schematic (mV) | after a 0, extracted (mV) | after a 1, extracted (mV) | vbn_step_mv, schematic | vbn_step_mv, extracted |
+|---|---|---|---|---|---|---|
+| tt | 3.89 | -3.66 | 9.23 | -0.33 | 12.1 | 13.4 |
+| ss_cold | 0.25 | -0.28 | 3.37 | 2.52 | 6.6 | 7.4 |
+| ff_hot | 2.14 | -1.58 | 4.10 | 4.17 | 15.5 | 17.0 |
+| sf_cold | 0.31 | -0.28 | 2.71 | 2.71 | 7.9 | 8.8 |
+| fs_hot | 0.51 | 0.51 | 4.00 | 4.00 | 6.9 | 8.1 |
 
 The amplifier's operating point can be read only on the schematic, because the extracted devices are renumbered and the sa_op bench probes xtail and xin_p1 by name (`signoff sim signoff/sram.toml sa_op --corner tt,ss_cold,fs_hot --samples 0 -j 2` stops at those probes). With `--schematic` added:
 
@@ -120,54 +129,38 @@ These depend on the bias in cells/sa_bias.sp. The drain margin misses its 50 mV 
 
 ## Offset row on the extracted column
 
-On the drawing before the input tracks were shielded, with the string bias,
-the CI run of `signoff run -j 8 signoff/column.toml` on a clean clone
-(2026-12-26, commit 1d868f5) passed every check: DRC, LVS, extraction, the
-planted fault and the sa_offset row, with 40 samples at each corner on the
-extracted netlist:
+The CI run of `.ci/run` on a clean clone of commit d03604b (2026-12-27)
+ended `signoff run -j 3 signoff/column.toml` with SIGNOFF PASS: DRC, LVS,
+extraction, the planted fault and the sa_offset row, with 40 samples at each
+corner on the extracted netlist and the bitlines floating as in a read
+(doc/sense_amp.md):
 
-| Corner | mean - 3 sigma (mV) | mean + 3 sigma (mV) |
-|---|---|---|
-| tt | -13.21 | 10.61 |
-| ss_cold | -10.75 | 12.35 |
-| ff_hot | -15.45 | 10.57 |
-| sf_cold | -11.31 | 13.09 |
-| fs_hot | -10.72 | 13.30 |
-
-Every corner also meets the 20 mV stretch row. The schematic of the same
-circuit gives a wider spread (`signoff sim signoff/sram.toml offset
---schematic --samples 40`, 2026-12-26, with the offset reads bounded to
-50 ps):
-
-| Corner | sigma, extracted (mV) | sigma, schematic (mV) | schematic mean - 3 sigma (mV) | schematic mean + 3 sigma (mV) |
+| Corner | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) |
 |---|---|---|---|---|
-| tt | 3.97 | 6.00 | -18.9 | 17.1 |
-| ss_cold | 3.85 | 5.38 | -16.9 | 15.4 |
-| ff_hot | 4.34 | 6.65 | -21.3 | 18.6 |
-| sf_cold | 4.07 | 5.30 | -16.6 | 15.2 |
-| fs_hot | 4.00 | 5.84 | -18.3 | 16.8 |
+| tt | 4.61 | 5.94 | -13.23 | 22.44 |
+| ss_cold | 3.40 | 5.26 | -12.38 | 19.19 |
+| ff_hot | 5.50 | 6.19 | -13.07 | 24.06 |
+| sf_cold | 3.29 | 5.26 | -12.50 | 19.07 |
+| fs_hot | 4.22 | 5.55 | -12.45 | 20.88 |
 
-The schematic meets the 30 mV row everywhere and misses the 20 mV stretch
-row at ff_hot. The devices and their sizes are the same in both netlists,
-so the difference lies in the wiring. The extraction loads outp and outn,
-and capacitance there delays the latch's onset (doc/design-notes.md, on the
-drain margin), which gives the pair more gain ahead of the latch nfets'
-mismatch. We have not separated that from other causes with a run.
+The 20 mV stretch row is met at ss_cold and sf_cold and missed at tt,
+ff_hot and fs_hot. 
 
-The same run's offset bench
-gave the first read 5 ns and the second 8 ns of sae; with 3 and 5 ns, slow
-mismatch samples at the 1.2 V corners had not finished deciding, and 17 of
-200 runs gave no value.
+The schematic of the same circuit, with the same bench (`signoff sim -j 5
+signoff/sram.toml offset --schematic --samples 40`, commit d03604b,
+2026-12-27), gives:
 
-On the previous drawing (tail and switch both 4.0/0.15, with the first cut's
-bias), `signoff run signoff/column.toml -j 2` gave:
+| Corner | mean, extracted (mV) | mean, schematic (mV) | sigma, extracted (mV) | sigma, schematic (mV) | schematic mean - 3 sigma (mV) | schematic mean + 3 sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt | 4.61 | -0.64 | 5.94 | 5.12 | -15.98 | 14.71 |
+| ss_cold | 3.40 | -0.49 | 5.26 | 4.64 | -14.41 | 13.42 |
+| ff_hot | 5.50 | -1.05 | 6.19 | 5.61 | -17.89 | 15.79 |
+| sf_cold | 3.29 | -0.44 | 5.26 | 4.57 | -14.15 | 13.27 |
+| fs_hot | 4.22 | -0.47 | 5.55 | 4.93 | -15.25 | 14.31 |
 
-| Corner | mean - 3 sigma (mV) | mean + 3 sigma (mV) | Schematic, mean - 3 sigma (mV) |
-|---|---|---|---|
-| tt | -26.48 | 21.39 | -25.05 |
-| ss_cold | -17.75 | 20.09 | -22.46 |
-| ff_hot | -28.73 | 23.85 | -25.57 |
-| sf_cold | -16.42 | 18.88 | -21.76 |
-| fs_hot | -20.64 | 23.17 | -23.45 |
-
-The schematic column there is the 40-sample run in doc/sense_amp.md, made before the junctions followed the drawing. That row held, but ff_hot was only 1.27 mV inside it. Against the schematic, the mean moved by -1.9 mV at tt and -2.4 mV at ff_hot, and by +1.8 to +2.2 mV at the 1.2 V corners. The standard error of the difference between two 40-sample means is about 1.8 mV here, so these shifts are not clearly systematic. The largest remaining imbalance is xn's 0.46 fF to vss (the dummies face xn's end diffusions) against xp's 0.25 fF.
+The schematic meets the 20 mV stretch row at every corner. The devices and
+their sizes are the same in both netlists, so the differences lie in the
+wiring. The extraction's mean sits 3.7 to 6.6 mV higher, about what the
+remaining uneven couplings of xn, outn and sae into the bitlines would give
+(Input pair, above), and its sigma is 0.6 to 0.8 mV larger. We have not
+separated the causes with a run.

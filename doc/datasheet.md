@@ -21,7 +21,14 @@ Each figure below says where it comes from:
   OpenROAD flow.
 
 Unless a figure names another run, it comes from the CI run of `.ci/run`
-on a clean clone of commit d19af91 (2026-12-26).
+on a clean clone of commit d19af91 (2026-12-26). The drawn column's input
+tracks were shielded after that run, and the offset bench now lets the
+bitlines float as in a read. The offset figures and the offset plot come
+from the CI run of commit d03604b (2026-12-27, `signoff run
+signoff/column.toml`, SIGNOFF PASS), and the split at sae from `signoff
+sim signoff/sram.toml column --samples 0` on that commit. The macro's
+sign-off did not finish on that commit, so every other figure is still
+that of d19af91, on the previous drawing.
 
 ## Pins
 
@@ -88,8 +95,8 @@ first access after reset gets a full high phase.
 |---|---|---|---|---|
 | read access time | 8 ns | 1.91 ns | 5.15 ns, sf_cold | extracted column |
 | model access time against transistors | within 10 % | 3.4 % | 4.95 %, sf_cold | model |
-| read-bitline split at sae | at least 90 mV | 342 mV | 155 mV, fs_hot | extracted column |
-| sense-amplifier offset, 3 sigma of 40 samples | 30 mV | -13.3 and +10.8 mV | -15.5 mV, ff_hot | extracted column |
+| read-bitline split at sae | at least 90 mV | 354 mV | 163 mV, fs_hot | extracted column |
+| sense-amplifier offset, 3 sigma of 40 samples | 30 mV | -13.2 and +22.4 mV | +24.1 mV, ff_hot | extracted column |
 | hold static noise margin at 1.2 V | at least 200 mV | 505 mV | 400 mV, sf_cold | schematic |
 | standby leakage per bit | 10 nA at ff_hot | | 7.69 nA | extracted column |
 | read energy per word, sequencer excluded | 6 pJ at tt | 5.50 and 5.51 pJ | tt only | extracted column |
@@ -117,7 +124,11 @@ the bitcell must meet (doc/colperiph_layout.md).
 <!-- figure table: written by doc/plots.py -->
 
 Every row of signoff/sram.toml as measured by the CI run of `.ci/run` on a
-clean clone of commit d19af91 (2026-12-26). Each cell gives the value at
+clean clone of commit d19af91 (2026-12-26), except sa_offset and
+sa_offset_stretch (CI run of d03604b, signoff/column.toml, with the same
+rows and samples) and bl_split, sae_fall_margin and bl_decision
+(`signoff sim signoff/sram.toml column --samples 0` on d03604b), which are
+of the shielded drawing. Each cell gives the value at
 that corner, or the least and greatest where the row has several (phases,
 supplies, mismatch samples, or the two ends of a 3-sigma spread). A stretch
 row gates nothing.
@@ -127,8 +138,8 @@ row gates nothing.
 | function_tt | at most 0 | bits | 0 |  |  |  |  | extracted column |
 | function | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column |
 | access_time | at most 8 | ns | 1.91 | 5.01 | 1.34 | 5.15 | 3.21 to 3.23 | extracted column |
-| sa_offset | at least -30 and at most 30 | mV | -13.3 to 10.8 | -10.9 to 12.5 | -15.5 to 10.9 | -11.1 to 12.9 | -11 to 13.5 | extracted column |
-| bl_split | at least 90 | mV | 342 | 314 | 357 | 465 | 155 | extracted column |
+| sa_offset | at least -30 and at most 30 | mV | -13.2 to 22.4 | -12.4 to 19.2 | -13.1 to 24.1 | -12.5 to 19.1 | -12.4 to 20.9 | extracted column |
+| bl_split | at least 90 | mV | 354 | 326 | 369 | 479 | 163 | extracted column |
 | hold_snm | at least 200 | mV | 505 | 534 | 487 | 400 | 512 | schematic |
 | standby_leakage | at most 10 | nA |  |  | 7.69 |  |  | extracted column |
 | read_energy | at most 6 | pJ | 5.5 to 5.51 |  |  |  |  | extracted column |
@@ -138,7 +149,7 @@ row gates nothing.
 | flow_setup | at least 0 | ns | 0.708 |  |  |  |  | flow |
 | flow_hold | at least 0 | ns | 0.231 |  |  |  |  | flow |
 | flow_drc | at most 0 | violations | 0 |  |  |  |  | flow |
-| sa_offset_stretch (stretch) | at least -20 and at most 20 | mV | -13.3 to 10.8 | -10.9 to 12.5 | -15.5 to 10.9 | -11.1 to 12.9 | -11 to 13.5 | extracted column |
+| sa_offset_stretch (stretch) | at least -20 and at most 20 | mV | -13.2 to 22.4 | -12.4 to 19.2 | -13.1 to 24.1 | -12.5 to 19.1 | -12.4 to 20.9 | extracted column |
 | low_vdd_rw (stretch) | at most 0 | bits | 0 |  |  |  |  | extracted column |
 | input_hold | at least 0.3 | ns | 0.674 | 2.72 | 0.393 | 2.64 | 1.02 | schematic |
 | qualifier_settle | at least 0.3 | ns | 7.69 | 1.81 | 8.4 | 1.58 | 6.01 | schematic |
@@ -146,10 +157,10 @@ row gates nothing.
 | clock_to_enable | at most 0.9 | ns | 0.225 | 0.8 | 0.16 | 0.707 | 0.412 | extracted column |
 | read_enable_once | at least 1 and at most 1 | rises | 1 | 1 | 1 | 1 | 1 | extracted column |
 | sense_enable_once | at least 1 and at most 1 | rises | 1 | 1 | 1 | 1 | 1 | extracted column |
-| sae_fall_margin | at least 0.2 | ns | 1.3 | 5.62 | 0.98 | 5.64 | 2.82 | extracted column |
+| sae_fall_margin | at least 0.2 | ns | 1.28 | 5.58 | 0.973 | 5.58 | 2.8 | extracted column |
 | sae_fall_margin_mismatch | at least 0.2 | ns |  | 4.2 to 6.14 |  | 3.74 to 6.37 | 2.23 to 3.22 | extracted column |
 | bl_split_mismatch | at least 90 | mV |  | 249 to 350 |  | 377 to 521 | 127 to 172 | extracted column |
-| bl_decision | at least 90 | mV | 349 | 322 | 362 | 476 | 159 | extracted column |
+| bl_decision | at least 90 | mV | 361 | 334 | 375 | 490 | 167 | extracted column |
 | bl_decision_mismatch | at least 90 | mV |  | 256 to 357 |  | 387 to 532 | 131 to 176 | extracted column |
 | march_split | at least 90 | mV | 365 | 339 | 385 | 532 | 157 | extracted column |
 | access_budget | at most 6.5 | ns |  | 5.01 |  | 5.15 |  | extracted column |
@@ -172,8 +183,9 @@ row gates nothing.
 
 ## Stretch rows and open items
 
-Stretch rows gate nothing. The offset's 20 mV stretch row and the 1.1 V
-read-and-write test are in the table above.
+Stretch rows gate nothing. The offset's 20 mV stretch row is met at
+ss_cold and sf_cold and missed at tt (22.4 mV), ff_hot (24.1 mV) and
+fs_hot (20.9 mV). The 1.1 V read-and-write test is in the table above.
 
 The items below are not met or not built. They stay in signoff/pending,
 which CI prints.

@@ -546,34 +546,43 @@ then float on the array's load as in a read, and the offset is the
 differential read where sae crosses 10 % of vdd.
 
 On the first drawing this bench gave a nominal offset at tt of -11.7 mV
-after a 0 and -21.0 mV after a 1. The mismatch runs on both drawings are
-in the table, 40 samples at each corner from `signoff sim -j 7
-signoff/sram.toml offset --samples 40` (2026-12-26). RUNS_TABLE
+after a 0 and -21.0 mV after a 1, and it missed the 30 mV row at tt and
+ff_hot. The first drawing's figures are from `signoff sim -j 8
+signoff/sram.toml offset --samples 40` on commit 531edb2 with the first
+drawing's script (2026-12-26), whose first bitline pulse still ended before
+sae, so one sample at sf_cold gave no value. The mended drawing's are from
+the CI run of commit d03604b (signoff/column.toml).
+
+| corner | first drawing, mean (mV) | sigma (mV) | mean magnitude + 3 sigma (mV) | mended, mean (mV) | sigma (mV) | mean magnitude + 3 sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt | -17.35 | 4.51 | 30.89 | 4.61 | 5.94 | 22.44 |
+| ss_cold | -13.40 | 3.96 | 25.29 | 3.40 | 5.26 | 19.19 |
+| ff_hot | -19.21 | 4.57 | 32.91 | 5.50 | 6.19 | 24.06 |
+| sf_cold | -14.58 | 3.85 | 26.13 | 3.29 | 5.26 | 19.07 |
+| fs_hot | -12.75 | 4.14 | 25.17 | 4.22 | 5.55 | 20.88 |
 
 Two details of the bench changed with it:
 
 - A mismatch sample runs one column, so the last stage of the pre_n and sae
-  drivers is now sized to the columns it drives. With the 16 columns'
-  drivers on one column, the nominal offset at tt was -16.6 and -21.1 mV
-  after a 0 and a 1; with the scaled drivers it is -14.1 and -21.7 mV,
-  against -11.7 and -21.0 mV with 16 columns.
+  drivers is now sized to the columns it drives. On the first drawing at
+  tt, one column with the 16 columns' drivers gave a nominal offset of
+  -16.6 and -21.1 mV after a 0 and a 1, and with the scaled drivers -14.1
+  and -21.7 mV, against -11.7 and -21.0 mV with 16 columns.
 - With floating bitlines the common mode of the pair's gates falls as cs
   falls, which slows the decision. At sf_cold two samples brought their
-  first decision to q only after sae had fallen, so the bench now checks q
-  just before the second read.
+  first decision to q only after sae had fallen, and one other set no q
+  at all. The bench now checks q just before the second read, and the
+  first read's pulse runs on 1.4 ns into sae, as a read stack would.
 
 ## Decision remembers the previous one at tt
 
-With floating bitlines the offset depends on the previous decision. In the
-nominal runs on the mended drawing it is +8.6 mV after a 0 and -0.4 mV
-after a 1 at tt, while the two agree within 0.9 mV at the other four
-corners. Over the 40 samples at tt, the 20 measured after a 0 have a mean
-of +7.0 mV and those after a 1 +2.4 mV. The held bench showed no such
-difference (0.25 mV at tt). The output latch loads outp and outn unequally,
-and by a state that follows q, since rst drives four gates and set two; we
-have not shown by a run that this is the cause. The samples alternate the
-previous decision by the parity of their seed, so the row's spread includes
-it.
+With floating bitlines the offset depends on the previous decision, which
+the held bench did not show (0.25 mV apart at tt). At tt the nominal
+offset is +9.2 mV after a 0 and -0.3 mV after a 1 on the extraction, and
++3.9 and -3.7 mV on the schematic, so the wiring does not cause it. It is
+not mended. We suspect the output latch, which loads outp and outn
+unevenly by a state that follows q, but have not shown it with a run. The
+figures are in doc/sense_amp.md.
 
 ## The model's latches opened in the high phase
 
@@ -649,3 +658,13 @@ and left three cores idle. The column bench's 60 mismatch samples (about
 configuration is of kind analog, and every cell it lists must be drawn, so
 they would need a configuration of their own. That has not been tried.
 
+The clean-clone CI run of commit d03604b (2026-12-27) finished the drawn
+column's configuration (SIGNOFF PASS, its offset rows 14 minutes on three
+cores), but the macro's first wave of five march runs passed the bench's
+20-minute limit, against about 12 minutes a run in the run of d19af91. The
+drawing was not the cause. The first 520 ns of the march at tt, phase 0,
+took 682 s alone on the mended drawing and 658 s on the first one, with
+the same number of time points, and an offset sample of the previous bench
+took 8 to 16 s at ff_hot where the 2026-12-26 note above gives 5.6 to
+9.7 s. That machine ran these simulations about 1.5 to 1.7 times slower,
+and at that speed the whole CI run would take about two hours.

@@ -100,6 +100,15 @@ figures.
 | sf_cold | 0.706 | 0.910 | 0.586 | 21.8 | 25.9 | 1.945 | 1.83 | 0.977 | 492.9 | 4.917 | 5.173 | -5.0 % |
 | fs_hot | 0.410 | 0.561 | 0.351 | 13.9 | 28.0 | 0.748 | 1.61 | 0.462 | 174.6 | 3.232 | 3.221 | +0.4 % |
 
+These rows were made on the column drawn before its input tracks were
+shielded, with the offset bench then holding the bitlines through 5 kOhm.
+On the shielded drawing, with floating bitlines (`signoff sim
+signoff/sram.toml model --corner C`, commit d03604b, 2026-12-27), vos is
+9.10 mV at tt and 2.70 mV at sf_cold, and the model's access time is
+1.887 ns against 1.922 ns (-1.8 %) at tt and 5.022 ns against 5.226 ns
+(-3.9 %) at sf_cold. The other corners have not been rerun. logic's
+typical parameters (model/typical.params) come from that run at tt.
+
 Times are in ns. The model lies within about 2.5 % of the column read that
 it was built from. The rest of the error is the column bench itself, which
 is 1.3 to 3 % faster than the whole macro, because the macro's sae comes 15

@@ -222,70 +222,86 @@ replaced it.
 
 ## Measured offset
 
-The offset bench (`tools/offset.py --bench`) simulates one colperiph with the
-array's read-bitline loads and its own sa_bias. In the nominal run 15 more
-columns share vbn and sae and switch their tails, and the bench prints the
-step on vbn; each mismatch sample runs the column under test alone, because
-the 15 columns make a sample about ten times slower. A first read, with 5 ns
-of sae, leaves q at 0 or 1, and a second read, with 8 ns of sae and the
-bitlines apart by vdiff, is decided by q. The amplifier resets for 8 ns
-between the two reads, about as long as the macro's low phase gives it. The
-flip is found to 1 mV in one ngspice process a sample, stepped by
-alterparam, reset and tran. Each Monte Carlo sample measures after one
-stored state, chosen by the parity of its seed, and the nominal run
-measures after both.
+The offset bench (`tools/offset.py --bench`) simulates one colperiph with
+the array's read-bitline loads (16 bitcells with their wordlines low, and
+the estimated wire) and its own sa_bias. The real precharge releases the
+bitlines, which then float as in a read. A current pulse on one line sets
+the differential, and the offset is rbl - rblb, read where sae crosses 10 %
+of vdd, at which the decision flips. Whatever sae, the tail and the
+amplifier's own nodes couple into the bitlines after that instant therefore
+counts as offset.
 
-With the string bias and the drawn column, 40 samples at each corner on the
-extracted netlist gave 3-sigma bounds of -13.2 and +10.6 mV at tt, -10.7 and
-+12.3 mV at ss_cold, -15.5 and +10.6 mV at ff_hot, -11.3 and +13.1 mV at
-sf_cold and -10.7 and +13.3 mV at fs_hot (CI run of `signoff run
-signoff/column.toml` on a clean clone, 2026-12-26), inside the 20 mV stretch
-row at every corner. The figures below are the first cut's, with its
-pfet-switched bias (the pair at if = 15 to 65) and the schematic column; the
-lower inversion level is the change we expect behind the smaller offset,
-since it raises the pair's gain before the latch conducts, but we did not
-separate it from the longer reads with a run of its own.
+A sample makes two reads. The first, with 5 ns of sae, leaves q at 0 or 1,
+and its pulse runs on 1.4 ns into sae, as a read stack would. The amplifier
+then resets for 8 ns, about as long as the macro's low phase gives it. In
+the second read, with 8 ns of sae, the pulse ends before sae rises. In the
+nominal run 15 more columns share vbn and sae and switch their tails, and
+the bench prints the step on vbn. Each mismatch sample runs the column
+under test alone, because the 15 columns make a sample about ten times
+slower, and the last stage of the pre_n and sae drivers is sized to the
+columns it drives, so that the lone column sees the edges of one of 16.
+Each mismatch sample measures after one stored state, chosen by the parity
+of its seed, and the nominal run measures after both.
+
+The search runs in one ngspice process a sample, stepped by alterparam,
+reset and tran. It brackets the flip in the size of the pulse, from plus
+and minus 20 mV, and goes on until the differentials read at the bracket's
+two ends are within 1 mV of each other; the offset is their midpoint. After
+the two end reads, the amplifier outputs' difference (outp - outn), taken
+at the same point of both evaluations, is interpolated to a guess. The next
+reads sit half a resolution either side of the guess and step away from it
+on the side the decisions point to. Once the flip is enclosed the bracket is
+halved, so a poor guess costs reads but never the answer. In the CI run
+below a sample took 6.2 reads and 12.5 s on average, and 12 reads at most.
 
 Every read keeps a 50 ps maximum step, because the flip moves with the
 time step. In trial runs at tt a 100 ps maximum step moved one sample's flip
 by 1.4 mV, and still by 0.16 to 0.31 mV with reltol = 1e-4. Against a 10 ps
 step, 50 ps moved six samples at ff_hot by 0.07 to 0.43 mV, under the
 search's 1 mV resolution, at 2.6 times the speed (`signoff sim
-signoff/sram.toml offset --corner ff_hot --samples 6`, 2026-12-26). The
-search saves reads as well. After the two end reads at plus and minus 20 mV, the
-amplifier outputs' difference (outp - outn), taken at the same point of both
-evaluations, is interpolated to a guess. The next reads sit half a
-resolution either side of the guess and step away from it on the side the
-decisions point to. Once the flip is enclosed the bracket is halved, so a
-poor guess costs reads but never the answer. Plain halving from a 40 mV
-bracket takes 8 reads, and the guided search about 5.
+signoff/sram.toml offset --corner ff_hot --samples 6`, 2026-12-26, with the
+bitlines then held through 5 kOhm).
 
-Without mismatch the flip does not depend on the stored state. After a 0 and
-after a 1 the nominal offset is 0.252 and 0.246 mV at tt and -0.002 mV after
-either at sf_cold (`signoff sim signoff/sram.toml offset --corner CORNER
---samples 0 -j 1`, 2026-12-25).
+With 40 fixed-seed samples at each corner on the extracted column, the CI
+run of `.ci/run` on a clean clone of commit d03604b (2026-12-27, `signoff
+run signoff/column.toml`) gave:
 
-With mismatch, 40 fixed-seed samples at each corner, each from
-`signoff sim signoff/sram.toml offset --corner CORNER --samples 40 -j 2 --out build/signoff/offset_CORNER`
-on 2026-12-25 (tt and sf_cold with -j 2 and -j 3, side by side):
+| corner | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | row sa_offset (30 mV) | stretch (20 mV) |
+|---|---|---|---|---|---|---|
+| tt | 4.61 | 5.94 | -13.23 | 22.44 | met | missed |
+| ss_cold | 3.40 | 5.26 | -12.38 | 19.19 | met | met |
+| ff_hot | 5.50 | 6.19 | -13.07 | 24.06 | met | missed |
+| sf_cold | 3.29 | 5.26 | -12.50 | 19.07 | met | met |
+| fs_hot | 4.22 | 5.55 | -12.45 | 20.88 | met | missed |
 
-| corner | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | row sa_offset (30 mV) |
-|---|---|---|---|---|---|
-| tt | -0.61 | 8.15 | -25.05 | 23.83 | met |
-| ss_cold | -1.05 | 7.14 | -22.46 | 20.36 | met |
-| ff_hot | -0.03 | 8.51 | -25.57 | 25.51 | met |
-| sf_cold | -1.01 | 6.91 | -21.76 | 19.73 | met |
-| fs_hot | -0.55 | 7.63 | -23.45 | 22.34 | met |
+Every corner meets the 30 mV row, the worst being ff_hot at 24.1 mV. The
+20 mV stretch row is missed at tt, ff_hot and fs_hot.
 
-Every corner meets the 30 mV row. None meets the 20 mV stretch row, and
-ff_hot is the worst at 25.6 mV. A sample takes 9 to 19 s of wall time with
-two or three samples side by side.
+Without mismatch (the nominal run, 16 columns, `signoff sim
+signoff/sram.toml offset --samples 0` on commit d03604b, 2026-12-27) the
+extracted column's offset is +9.2 mV after a 0 and -0.3 mV after a 1 at tt,
+and the two agree within 0.9 mV at the other corners, from +2.7 mV
+(sf_cold) to +4.2 mV (ff_hot). On the schematic they are +3.9 and -3.7 mV
+at tt, +2.1 and -1.6 mV at ff_hot, and within 0.6 mV of zero at the 1.2 V
+corners. The decision therefore depends on the previous one, most at tt.
+Over the 40 samples at tt, the 20 measured after a 0 have a mean of +6.9 mV
+and those after a 1 +2.3 mV. The output latch loads outp and outn unevenly,
+and by a state that follows q, since rst drives four gates and set two; we
+have not shown by a run that this is the cause. The samples alternate the
+previous decision by their seed, so the row's spread includes it.
+
+The schematic of the same circuit gives means of -1.05 to -0.44 mV and a
+sigma of 4.57 to 5.61 mV, inside the 20 mV stretch row at every corner
+(doc/colperiph_layout.md). The extraction's mean sits 3.7 to 6.6 mV higher,
+about what the wiring's remaining uneven coupling of xn, outn and sae into
+the bitlines would give.
 
 ### Where the offset comes from
 
 To find the devices that set it, we kept the mismatch of one group at a time
 with the first latch (nfets of 1.0/0.5 um), with every other kit device at
-mult = 1e9, over samples 1 to 20 at tt:
+mult = 1e9, over samples 1 to 20 at tt. These runs, and those on the latch
+width below, held the bitlines through 5 kOhm, as the bench then did:
 
 | mismatch kept on | sigma (mV) |
 |---|---|
