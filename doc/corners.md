@@ -26,7 +26,10 @@ first_read, because the sign-off run had the machine's memory at the time.
 first_read ran later at every crossing, alone (`signoff sim
 signoff/sram.toml first_read --corner C --at ... --samples 0`, 2026-12-26),
 and so did sa_op again after tools/acm.py came to fit each device at its own
-bias, which changed only the two ACM rows.
+bias, which changed only the two ACM rows. The offset and vbn-step rows are
+from the offset runs alone, repeated with `-j 1` on the shielded column
+and the floating-bitline bench (commit d03604b, 2026-12-27); the other rows
+were not rerun on that drawing.
 
 ## Results
 
@@ -46,8 +49,8 @@ bias, which changed only the two ACM rows.
 | input hold margin, ns (input_hold) | at least 0.3 | 0.68 | 0.90 | 1.25 | 1.75 |
 | qualifier lead, ns (qualifier_settle) | at least 0.3 | 7.60 | 6.55 | 5.36 | 4.21 |
 | launch failures (launch_failures) | 0 | 0 | 0 | 0 | 0 |
-| offset, mean - 3 sigma and mean + 3 sigma of 10 samples, mV | 30 | -8.8, 8.7 | -4.5, 12.1 | -5.5, 11.4 | -5.0, 12.3 |
-| step on vbn, mV (bias_step) | at most 20 | 12.5 | 10.9 | 7.3 | 8.2 |
+| offset, mean - 3 sigma and mean + 3 sigma of 10 samples, mV | 30 | -6.8, 22.4 | -7.2, 21.9 | -8.3, 20.5 | -8.4, 22.0 |
+| step on vbn, mV (bias_step) | at most 20 | 12.5 | 11.0 | 7.3 | 8.2 |
 | first reads, bit errors (first_read_errors) | 0 | 0 | 0 | 0 | 0 |
 | vbn at those reads against settled, mV (first_read_bias) | within 10 | 2.5 | -1.3 | 0.5 | 1.0 |
 | access time of those reads, ns | | 1.94 | 2.73 | 3.79 | 4.15 |
@@ -69,8 +72,8 @@ first_read and offset; snm has no wire load):
 | input hold margin, ns (input_hold) | at least 0.3 | 2.92 | 0.39 |
 | qualifier lead, ns (qualifier_settle) | at least 0.3 | 1.71 | 8.41 |
 | launch failures (launch_failures) | 0 | 0 | 0 |
-| offset, mean - 3 sigma and mean + 3 sigma of 10 samples, mV | 30 | -5.0, 11.5 | -8.9, 9.0 |
-| step on vbn, mV (bias_step) | at most 20 | 7.4 | 16.9 |
+| offset, mean - 3 sigma and mean + 3 sigma of 10 samples, mV | 30 | -7.9, 20.2 | -8.3, 25.2 |
+| step on vbn, mV (bias_step) | at most 20 | 7.4 | 17.0 |
 | first reads, bit errors (first_read_errors) | 0 | 0 | 0 |
 | vbn at those reads against settled, mV (first_read_bias) | within 10 | -3.5 | 3.5 |
 | access time of those reads, ns | | 5.14 | 1.40 |
