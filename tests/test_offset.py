@@ -454,3 +454,9 @@ def test_column_decision_reads_only_the_saved_probes(with_lean):
               "v(xcolumn.outp)": 0 * q + 1.5, "v(xcolumn.outn)": np.where(time < 17.5e-9, 1.5, 0.0)}
     vectors = {"time": time, **{name: values[name] for name in offset.column_probes(with_lean)}}
     assert offset.column_decision(1.5, 0, with_lean=with_lean)(vectors).high
+
+
+def test_search_without_measurement_is_bounded_too(monkeypatch):
+    monkeypatch.setattr(offset, "HALVINGS", 2)
+    with pytest.raises(offset.OffsetError, match="after 2 steps"):
+        offset.search(lambda drive: drive > 0.0123)

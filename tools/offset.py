@@ -245,8 +245,8 @@ def search(decide, center=0.0, report=lambda *args: None):
     halvings = 0
     while wide():
         if halvings == HALVINGS:
-            raise OffsetError(f"bracket still {abs(at_high.measured - at_low.measured) * 1e3:.2f} mV wide "
-                              f"after {HALVINGS} steps")
+            width = abs(at_high.measured - at_low.measured) if measured else high - low
+            raise OffsetError(f"bracket still {width * 1e3:.2f} mV wide after {HALVINGS} steps")
         halvings += 1
         position = None if reach is None else guess + direction * reach * RESOLUTION_V / 2
         if position is None or not low + margin < position < high - margin:
