@@ -283,7 +283,9 @@ README.
        the smallest differential from sae's rise to the output latch's
        capture, held to the split's 90 mV by the bl_decision row at every
        corner and by bl_decision_mismatch under 20 mismatch samples at the
-       1.2 V corners. Status: 159 mV at fs_hot, 131 mV under mismatch
+       1.2 V corners. Status: 167 mV at fs_hot on the shielded column
+       (`signoff sim signoff/sram.toml column --samples 0`, commit d03604b),
+       and 131 mV under mismatch on the previous drawing
        (`signoff sim signoff/sram.toml column --corner fs_hot`,
        2026-12-26).
    * - C9
