@@ -89,6 +89,7 @@ but ut 0 v=8.617333e-5*(temper+273.15)
 .save @m.xcolumn.xsa.xtail.msky130_fd_pr__nfet_01v8[gmbs]
 .save @m.xcolumn.xsa.xin_p1.msky130_fd_pr__nfet_01v8[id] @m.xcolumn.xsa.xin_p1.msky130_fd_pr__nfet_01v8[gm]
 .save @m.xcolumn.xsa.xin_p1.msky130_fd_pr__nfet_01v8[gmbs] @m.xcolumn.xsa.xin_n1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xcolumn.xsa.xin_n1.msky130_fd_pr__nfet_01v8[gm] @m.xcolumn.xsa.xin_n1.msky130_fd_pr__nfet_01v8[gmbs]
 .save @m.xcolumn.xsa.xln.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcolumn.xsa.xlp.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
@@ -110,6 +111,8 @@ let gmpair = @m.xcolumn.xsa.xin_p1.msky130_fd_pr__nfet_01v8[gm]
 let gmbpair = @m.xcolumn.xsa.xin_p1.msky130_fd_pr__nfet_01v8[gmbs]
 * Both sides count, because leakage and kickback part the bitlines a little.
 let ipair_n = @m.xcolumn.xsa.xin_n1.msky130_fd_pr__nfet_01v8[id]
+let gmpair_n = @m.xcolumn.xsa.xin_n1.msky130_fd_pr__nfet_01v8[gm]
+let gmbpair_n = @m.xcolumn.xsa.xin_n1.msky130_fd_pr__nfet_01v8[gmbs]
 let share = 2*(ipair+ipair_n)-0.8*itail
 meas tran t_op when share=0 rise=1 td=t_sae
 meas tran i_tail find itail at=t_op
@@ -118,6 +121,9 @@ meas tran gmb_tail find gmbtail at=t_op
 meas tran i_pair find ipair at=t_op
 meas tran gm_pair find gmpair at=t_op
 meas tran gmb_pair find gmbpair at=t_op
+meas tran i_pair_n find ipair_n at=t_op
+meas tran gm_pair_n find gmpair_n at=t_op
+meas tran gmb_pair_n find gmbpair_n at=t_op
 meas tran vs find v(xcolumn.xsa.cs) at=t_op
 meas tran vtail find v(xcolumn.xsa.ntail) at=t_op
 meas tran vdrain find v(xcolumn.xsa.xn) at=t_op
@@ -145,13 +151,20 @@ meas tran rbl_onset find v(rbl) at=t_onset
 * all-region model's n at that bias.
 meas tran ut_k find v(ut) at=t_op
 let n_tail = 1+gmb_tail/gm_tail
-let n_pair = 1+gmb_pair/gm_pair
+* The pair's level is that of its two sides together: kickback parts the
+* bitlines by a few mV by this instant, which moves one side's current by a
+* few per cent either way, while the row asks for the pair at equal inputs.
+let n_pair = 1+(gmb_pair+gmb_pair_n)/(gm_pair+gm_pair_n)
 let n_onset = 1+gmb_onset/gm_onset
 let gmid_tail = gm_tail/i_tail
-let gmid_pair = gm_pair/i_pair
+let gmid_pair = (gm_pair+gm_pair_n)/(i_pair+i_pair_n)
 let gmid_onset = gm_onset/i_onset
 let if_tail = (2/(n_tail*ut_k*gmid_tail)-1)^2-1
 let if_pair = (2/(n_pair*ut_k*gmid_pair)-1)^2-1
+let n_rbl = 1+gmb_pair/gm_pair
+let n_rblb = 1+gmb_pair_n/gm_pair_n
+let if_rbl = (2/(n_rbl*ut_k*gm_pair/i_pair)-1)^2-1
+let if_rblb = (2/(n_rblb*ut_k*gm_pair_n/i_pair_n)-1)^2-1
 let if_onset = (2/(n_onset*ut_k*gmid_onset)-1)^2-1
 let vdsat_tail_mv = 1000*ut_k*(sqrt(1+if_tail)+3)
 let vdsat_pair_mv = 1000*ut_k*(sqrt(1+if_onset)+3)
@@ -174,6 +187,8 @@ let vs_margin_mv = vtail_mv-vdsat_tail_mv
 let vd_margin_mv = vd_mv-vs_onset_mv-vdsat_pair_mv
 echo "i_tail_ua = $&i_tail_ua"
 echo "if_pair = $&if_pair"
+echo "if_rbl = $&if_rbl"
+echo "if_rblb = $&if_rblb"
 echo "if_tail = $&if_tail"
 echo "n_pair = $&n_pair"
 echo "gmid_pair = $&gmid_pair"

@@ -613,6 +613,30 @@ measures hold's edges at each Liberty's own supply and temperature, the
 fall is given as their range and the rise as the fast corner's
 (doc/flow.md).
 
+## Pair inversion level read from one side
+
+The sa_inversion row read the pair's inversion level from the rbl side
+alone. At ff_hot the bitlines leak, and by the time the pair carries 80 % of
+the tail current kickback has parted them by a few mV, which moves one
+side's current by about 1.5 % either way. Which side gains depends on small
+imbalances: on the shielded drawing the rbl side gave 25.46 against the
+row's 25, and on the first drawing 24.46, both with a tail current of
+85.9 uA. The CI run of d03604b failed the row at ff_hot for that reason.
+
+sa_op now reads the pair from both sides together and prints each side as
+well. At ff_hot that gives 25.11 on the shielded drawing (sides 25.46 and
+24.75) and 25.13 on the first drawing (24.46 and 25.80), with `signoff sim
+signoff/sram.toml sa_op --corner ff_hot` on 2026-12-27. At the other four
+corners both sides read the same and the figure did not move. So the pair
+sits just above 25 at ff_hot on either drawing; the earlier reading had hidden
+it. The cause is the string bias, whose current follows vdd, and the row is
+on the pending list beside crossing_inversion.
+
+The planted narrow bias diode was caught by sa_inversion. With that row
+pending it is now caught by sa_source_margin, which it fails at ss_cold
+and fs_hot (-118 mV against 50 mV, in a patched copy with `signoff sim
+signoff/sram.toml sa_op --corner C` at each corner).
+
 ## Sign-off run time
 
 The clean-clone CI run of 2026-12-26 took 75 minutes. A whole-macro run
