@@ -241,7 +241,8 @@ README.
        share of the access time 2.5 to 5 ns.
      - Pair held at if of about 6 to 20.
      - sa_op prints if_pair and i_tail_ua; the sa_inversion row holds
-       if_pair between 6 and 25. Status: 8.2 (sf_cold) to 24.5 (ff_hot).
+       if_pair between 6 and 25. Status: 8.1 (sf_cold) to 25.1 (ff_hot),
+       missed at ff_hot and pending.
        The bias is a resistor string, not a specific-current reference;
        two self-biased attempts did not settle within a high phase
        (pending key specific_current_bias, doc/design-notes.md).

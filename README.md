@@ -120,10 +120,10 @@ previous drawing.
 | write margin at fs_hot | at least 120 mV | | 295 mV | yes |
 | clock to read enable | 0.9 ns | 0.225 ns | 0.80 ns, ss_cold | yes |
 | sae fall margin after the output latch has captured | at least 0.2 ns | 1.28 ns | 0.97 ns, ff_hot | yes |
-| sense-amplifier tail margin (sa_op) | at least 50 mV | 247 mV | 54 mV, ss_cold | yes |
-| sense-amplifier drain margin (sa_op) | at least 50 mV | 81 mV | 25 mV, fs_hot | no |
-| pair inversion level at sae (sa_op) | 6 to 25 | 20.4 | 8.2 to 24.5 | yes |
-| all-region margins less sa_op's | within 20 mV | +6.7, -4.8 mV | +7.6 mV, sf_cold | yes |
+| sense-amplifier tail margin (sa_op) | at least 50 mV | 245 mV | 53 mV, ss_cold | yes |
+| sense-amplifier drain margin (sa_op) | at least 50 mV | 80 mV | 25 mV, fs_hot | no |
+| pair inversion level at sae (sa_op) | 6 to 25 | 20.4 | 8.1 to 25.1, ff_hot | no |
+| all-region margins less sa_op's | within 20 mV | +7.4, -4.9 mV | +7.7 mV, sf_cold | yes |
 | step on vbn when sae rises | at most 20 mV | 13.4 mV | 17.0 mV, ff_hot | yes |
 | input hold margin at the pins | at least 0.3 ns | 0.67 ns | 0.39 ns, ff_hot | yes |
 | first read after a write or idle cycles, bit errors | 0 | 0 | 0, every corner | yes |

@@ -128,7 +128,10 @@ clean clone of commit d19af91 (2026-12-26), except sa_offset and
 sa_offset_stretch (CI run of d03604b, signoff/column.toml, with the same
 rows and samples) and bl_split, sae_fall_margin and bl_decision
 (`signoff sim signoff/sram.toml column --samples 0` on d03604b), which are
-of the shielded drawing. Each cell gives the value at
+of the shielded drawing, and sa_source_margin, sa_drain_margin, the two
+agreement rows and sa_inversion (`signoff sim signoff/sram.toml sa_op
+--corner C` on f018156, which reads the pair from both sides). Each cell
+gives the value at
 that corner, or the least and greatest where the row has several (phases,
 supplies, mismatch samples, or the two ends of a 3-sigma spread). A stretch
 row gates nothing.
@@ -168,14 +171,14 @@ row gates nothing.
 | release_margin | at least 0.3 | ns | 0.922 | 3.63 | 0.646 | 3.92 | 1.76 | extracted column |
 | timed_bits | at least 256 and at most 256 | bits | 256 | 256 | 256 | 256 | 256 | extracted column |
 | address_tt | at most 0 | bits | 0 |  |  |  |  | extracted column |
-| sa_source_margin | at least 50 | mV | 247 | 54.3 | 286 | 123 | 60.7 | schematic |
-| sa_drain_margin | at least 50 | mV | 80.6 | 29.2 | 119 | 30 | 25.2 | schematic |
-| acm_source_agreement | at least -20 and at most 20 | mV | 6.65 | 5.89 | -1.81 | 7.55 | -3.76 | schematic |
-| acm_drain_agreement | at least -20 and at most 20 | mV | -4.82 | -6.04 | -2.53 | -6.09 | -3.18 | schematic |
+| sa_source_margin | at least 50 | mV | 245 | 53 | 285 | 121 | 60.8 | schematic |
+| sa_drain_margin | at least 50 | mV | 80.1 | 29.2 | 114 | 29.9 | 25 | schematic |
+| acm_source_agreement | at least -20 and at most 20 | mV | 7.38 | 5.98 | -2.19 | 7.71 | -3.72 | schematic |
+| acm_drain_agreement | at least -20 and at most 20 | mV | -4.92 | -6.1 | -2.12 | -5.89 | -3.16 | schematic |
 | first_read_errors | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column |
 | first_read_bias | at least -10 and at most 10 | mV | -1.7 | -3.13 | -2.45 | -0.957 | -0.544 | extracted column |
 | bias_step | at most 20 | mV | 13.4 | 7.44 | 17 | 8.89 | 8.12 | extracted column |
-| sa_inversion | at least 6 and at most 25 |  | 20.4 | 11.2 | 24.5 | 8.17 | 11.2 | schematic |
+| sa_inversion | at least 6 and at most 25 |  | 20.4 | 11.2 | 25.1 | 8.14 | 11.2 | schematic |
 | model_split | at least 90 | mV | 363 | 344 | 365 | 493 | 175 | model |
 | write_margin | at least 120 | mV |  |  |  |  | 295 | schematic |
 

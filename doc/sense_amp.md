@@ -61,29 +61,33 @@ sae rises. Without it the step was about 100 mV at tt.
 
 The string's current follows vdd and the poly corner, not the nfet's
 specific current, so the pair's inversion level moves from 8 (sf_cold) to
-24 (ff_hot) below, inside its row of 6 to 25 but with little room at
-ff_hot. A reference that tracks the specific current is not built.
+25.1 (ff_hot) below, and misses its row of 6 to 25 at ff_hot, which stays
+on the pending list. A reference that tracks the specific current is not
+built.
 
 sa_op measures the amplifier's own devices through the kit's instances, in
 a column built from the schematic parts (precharge, sense_amp, out_latch),
 beside 15 drawn columns on the same vbn and sae. It samples once the pair
 carries 80 % of the tail current after sae's 50 % crossing. The pair's
 inversion level is taken from its gm/ID with the slope factor
-n = 1 + gmbs/gm of the same device. VD is the pair drains' level when each
-latch nfet carries 0.8 uA, its specific current, in the transient. Each row
-is from `signoff sim signoff/sram.toml sa_op --corner
-tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 5` on 2026-12-25:
+n = 1 + gmbs/gm of the same device, from both sides of the pair together:
+at ff_hot the bitlines leak and kickback parts them by a few mV by that
+instant, which moves one side's current by about 1.5 % either way (if of
+25.46 on the rbl side and 24.75 on the rblb side). VD is the pair drains'
+level when each latch nfet carries 0.8 uA, its specific current, in the
+transient. Each row is from `signoff sim signoff/sram.toml sa_op --corner C`
+at each corner on commit f018156 (shielded drawing), 2026-12-27:
 
 | corner | tail current (uA) | if_pair | VS (mV) | tail drain (mV) | tail VDSsat (mV) | VD (mV) | VS at onset (mV) | pair VDSsat (mV) | vs_margin_mv | vd_margin_mv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 60.9 | 20.4 | 512 | 418 | 171 | 750 | 461 | 208 | 247 | 80.6 |
-| ss_cold | 27.8 | 11.2 | 298 | 194 | 140 | 442 | 251 | 162 | 54.3 | 29.2 |
-| ff_hot | 86.0 | 24.5 | 554 | 486 | 200 | 885 | 522 | 245 | 286 | 118.9 |
-| sf_cold | 19.0 | 8.2 | 363 | 263 | 140 | 493 | 315 | 148 | 122.9 | 30.0 |
-| fs_hot | 39.1 | 11.2 | 282 | 236 | 175 | 471 | 246 | 201 | 60.7 | 25.2 |
+| tt | 60.7 | 20.4 | 513 | 416 | 171 | 749 | 461 | 208 | 245 | 80.1 |
+| ss_cold | 27.7 | 11.2 | 298 | 193 | 140 | 442 | 251 | 162 | 53.0 | 29.2 |
+| ff_hot | 85.9 | **25.1** | 554 | 485 | 200 | 883 | 521 | 248 | 285 | 114.1 |
+| sf_cold | 19.0 | 8.1 | 363 | 261 | 140 | 493 | 315 | 148 | 121.0 | 29.9 |
+| fs_hot | 39.1 | 11.2 | 282 | 236 | 175 | 471 | 245 | 201 | 60.8 | 25.0 |
 
 Both margins must be at least 50 mV. The source margin holds at every
-corner, at least 54 mV (ss_cold). The drain margin misses at the three
+corner, at least 53 mV (ss_cold). The drain margin misses at the three
 1.2 V corners (25 to 30 mV) and stays on the pending list: the pair is
 still saturated when the latch takes its 0.8 uA, but by less than the row
 asks. It barely moves with the tail current, because a smaller current
