@@ -326,3 +326,9 @@ README.
        coupling into floating bitlines (32.9 mV, ff_hot).
      - Vss tracks shield the input tracks; mirrored cs columns.
      - sa_offset, floating bitlines: 24.1 mV (ff_hot), CI run of d03604b.
+   * - C14
+     - minor
+     - Standby and wake-up statements named no clock level and no start.
+     - Documents name clk stopped low, ce low; ten cycles cover restarting a
+       stopped clock, not a cold power-up.
+     - standby_leakage row, with clk stopped low. No bench starts from 0 V.

@@ -73,10 +73,16 @@ change at the edge itself (hold 0 ns), so a flop clocked by the same edge
 can launch the next access. The input timing bench measures both at every
 corner (doc/sequencer.md).
 
-After power-up or a stopped clock the macro needs ten clock cycles (reset
-or idle) before its first read, because the sense-amplifier bias is held on
-a capacitor while the clock is stopped and drifts with leakage. In normal
-operation every high phase refreshes it.
+When the clock restarts after a stop, the macro needs ten clock cycles
+(reset or idle) before its first read, because the sense-amplifier bias is
+held on a capacitor while the clock is stopped and drifts with leakage. In
+normal operation every high phase refreshes it. After a cold power-up the
+capacitor starts empty, and ten cycles do not settle the bias at fs_hot, so
+the first read there is slower than the access time given below. No bench
+of ours starts from 0 V, so we give no figure for it.
+
+In standby clk is stopped low and ce is low. The bias runs in every high
+phase of clk, so a clock stopped high draws its current as well.
 
 ## Results
 
@@ -115,7 +121,7 @@ previous drawing.
 | split at sae in the march | at least 90 mV | 365 mV | 157 mV, fs_hot | yes |
 | sense-amplifier offset, 3 sigma of 40 samples, extracted, floating bitlines | 30 mV | -13.2, +22.4 mV | +24.1 mV, ff_hot | yes |
 | hold SNM at 1.2 V | at least 200 mV | 505 mV | 400 mV, sf_cold | yes |
-| standby leakage per bit, zeros held at q | 10 nA at ff_hot | | 7.69 nA, ff_hot | yes |
+| standby leakage per bit, clk stopped low, ce low, zeros held at q | 10 nA at ff_hot | | 7.69 nA, ff_hot | yes |
 | read energy per word | 6 pJ at tt | 5.50 and 5.51 pJ | tt only | yes |
 | write margin at fs_hot | at least 120 mV | | 295 mV | yes |
 | clock to read enable | 0.9 ns | 0.225 ns | 0.80 ns, ss_cold | yes |
@@ -127,7 +133,7 @@ previous drawing.
 | step on vbn when sae rises | at most 20 mV | 13.4 mV | 17.0 mV, ff_hot | yes |
 | input hold margin at the pins | at least 0.3 ns | 0.67 ns | 0.39 ns, ff_hot | yes |
 | first read after a write or idle cycles, bit errors | 0 | 0 | 0, every corner | yes |
-| vbn at that read against settled | within 10 mV | -1.7 mV | -3.1 mV, ss_cold | yes |
+| vbn at that read against settled, clock restarted after a stop | within 10 mV | -1.7 mV | -3.1 mV, ss_cold | yes |
 | bit errors, one-hot address test | 0 | 0 | tt only | yes |
 | offset, 3 sigma (stretch) | 20 mV | 22.4 mV | 24.1 mV, ff_hot | no, met at ss_cold and sf_cold only |
 | bit errors at 1.1 V (stretch) | 0 | 0 | tt only | yes |

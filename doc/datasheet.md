@@ -82,10 +82,13 @@ and meets setup and hold at the kit's slow and fast Liberty corners. The
 inputs arriving 7.5 ns ahead of the edge, the slow Liberty corner (1.28 V,
 -40 C, below the operating range) misses setup by 2.79 ns (doc/flow.md).
 
-q is unknown from power-up until the first read. After power-up, or after
-the clock has been stopped, the macro needs ten clock cycles (reset or idle)
-before its first read, because the sense-amplifier bias is held on a
-capacitor while the clock is stopped. rstn is asserted asynchronously and
+q is unknown from power-up until the first read. When the clock restarts
+after a stop, the macro needs ten clock cycles (reset or idle) before its
+first read, because the sense-amplifier bias is held on a capacitor while
+the clock is stopped. After a cold power-up the capacitor starts empty, and
+ten cycles do not settle the bias at fs_hot, so the first read there is
+slower than the access time given below. No bench of ours starts from 0 V,
+so we give no figure for it. rstn is asserted asynchronously and
 released through a two-stage synchronizer on the falling edge of clk, so the
 first access after reset gets a full high phase.
 
@@ -98,7 +101,7 @@ first access after reset gets a full high phase.
 | read-bitline split at sae | at least 90 mV | 354 mV | 163 mV, fs_hot | extracted column |
 | sense-amplifier offset, 3 sigma of 40 samples | 30 mV | -13.2 and +22.4 mV | +24.1 mV, ff_hot | extracted column |
 | hold static noise margin at 1.2 V | at least 200 mV | 505 mV | 400 mV, sf_cold | schematic |
-| standby leakage per bit | 10 nA at ff_hot | | 7.69 nA | extracted column |
+| standby leakage per bit, clk stopped low, ce low | 10 nA at ff_hot | | 7.69 nA | extracted column |
 | read energy per word, sequencer excluded | 6 pJ at tt | 5.50 and 5.51 pJ | tt only | extracted column |
 
 ![Read access time by corner](access_by_corner.png)

@@ -43,18 +43,22 @@ tail carries about eight times the string's current. The bias is on while
 bias_en is high (from the low phase before a read until the read's hold)
 and in every high phase of the clock. While it is off, the diode's source
 opens and vbn stays on a 25 x 25 um MIM capacitor, so the bias draws no
-current in standby and the next enable finds vbn in place. When the bias
-turns on, a boost string of two units, with seven more diodes switched in
-beside the steady one, moves vbn toward the same level about eight times
-faster, for the length of a six-stage delay. The extra diodes scale with
+current with clk stopped low and ce low (standby), and the next enable finds
+vbn in place. While clk is high the bias runs, so a clock stopped high
+draws the string's current. When the bias turns on, a boost string of two
+units, with seven more diodes switched in beside the steady one, moves vbn
+toward the same level about eight times faster, for the length of a
+six-stage delay. The extra diodes scale with
 the boost current, so the boosted level is the steady level and vbn does
 not overshoot.
 
 The refresh in every high phase keeps vbn settled across write and idle
 cycles. With the clock stopped, vbn drifts with leakage, up at the hot
 corners and down at the cold ones, so the macro needs ten clock cycles after
-power-up or a stopped clock before its first read; the first_read bench
-starts from the standby operating point and makes them.
+restarting a stopped clock before its first read; the first_read bench
+starts from the standby operating point and makes them. After a cold
+power-up the capacitor starts empty, and ten cycles do not settle vbn at
+fs_hot, so the first read there is slower; no bench of ours starts from 0 V.
 
 The capacitor holds the step that the 16 switching tails put on vbn when
 sae rises. Without it the step was about 100 mV at tt.
