@@ -1,5 +1,13 @@
 column read path: real control, decoder, dummy wordline, delay line and one column
 .include build/kit/bench_cells.spice
+* The macro's configuration supplies these cells itself; the drawn column's
+* configuration lists only colperiph and reads them from here.
+.include cells/bitcell.sp
+.include cells/control_driver.sp
+.include cells/row_decoder.sp
+.include cells/wl_driver.sp
+.include cells/delay_line.sp
+.include cells/sa_bias.sp
 
 * SUPPLIES
 vvdd vdd 0 {vdd}

@@ -1,7 +1,8 @@
-"""Datasheet plots and figure table from a sign-off run of signoff/sram.toml.
+"""Datasheet plots and figure table from a sign-off run of signoff/sram.toml and signoff/column.toml.
 
-python3 doc/plots.py [RUN_FOLDER [LABEL]]   RUN_FOLDER defaults to build/signoff/sram; LABEL names
-                                            the run in the datasheet's figure table
+python3 doc/plots.py [RUN_FOLDER [LABEL [COLUMN_FOLDER]]]
+    RUN_FOLDER defaults to build/signoff/sram and COLUMN_FOLDER to the column run beside it; LABEL
+    names the runs in the datasheet's figure table
 """
 
 import collections
@@ -167,10 +168,13 @@ def read_energy(run, output):
 
 
 # FIGURE TABLE
+CONFIGURATIONS = (("signoff/sram.limits.toml", "sram"), ("signoff/sram.toml", "sram"), ("signoff/column.toml", "column"))
+
+
 def rows():
-    """[(name, figure, limit text, unit, stretch)] of every row, the locked ones first."""
+    """[(name, figure, limit text, unit, stretch, run)] of every row, the locked ones first."""
     found = []
-    for path in ("signoff/sram.limits.toml", "signoff/sram.toml"):
+    for path, run in CONFIGURATIONS:
         with (ROOT / path).open("rb") as config:
             for spec in tomllib.load(config).get("spec", []):
                 bounds = []
@@ -179,7 +183,7 @@ def rows():
                 if "max" in spec:
                     bounds.append(f"at most {spec['max']:g}")
                 found.append((spec["name"], spec["figure"], " and ".join(bounds), spec.get("unit", ""),
-                              spec.get("stretch", False)))
+                              spec.get("stretch", False), run))
     return found
 
 
@@ -188,7 +192,8 @@ def spread(values):
     return low if low == high else f"{low} to {high}"
 
 
-def figure_table(run, label):
+def measured_values(run):
+    """{row: {corner: [values]}} of one run's spec/values.csv."""
     path = run / "spec/values.csv"
     if not path.is_file():
         raise PlotError(f"{path} is missing")
@@ -196,15 +201,22 @@ def figure_table(run, label):
     with path.open() as table:
         for line in csv.DictReader(table):
             measured[line["row"]][line["where"].replace(",", " ").split()[0]].append(float(line["value"]))
-    intro = (f"Every row of signoff/sram.toml as measured by {label}. Each cell gives the value at that corner, "
+    return measured
+
+
+def figure_table(run, label, column_run):
+    measured = {"sram": measured_values(run), "column": measured_values(column_run)}
+    intro = (f"Every row of signoff/sram.toml and signoff/column.toml as measured by {label}. Each cell gives "
+             "the value at that corner, "
              "or the least and greatest where the row has several (phases, supplies, mismatch samples, or the "
              "two ends of a 3-sigma spread). A stretch row gates nothing.")
     lines = [TABLE_START, "", *textwrap.wrap(intro, 75), "",
              "| row | limit | unit | " + " | ".join(CORNERS) + " | from |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for name, figure_name, limit, unit, stretch in rows():
+    for name, figure_name, limit, unit, stretch, source in rows():
         bench = figure_name.split(".")[0]
-        cells = [spread(measured[name][corner]) if measured[name][corner] else "" for corner in CORNERS]
+        values = measured[source][name]
+        cells = [spread(values[corner]) if values[corner] else "" for corner in CORNERS]
         if not any(cells):
             cells = ["not run"] + [""] * (len(CORNERS) - 1)
         title = f"{name} (stretch)" if stretch else name
@@ -213,20 +225,21 @@ def figure_table(run, label):
     return "\n".join(lines)
 
 
-def write_table(run, label, datasheet):
+def write_table(run, label, column_run, datasheet):
     text = datasheet.read_text()
     if TABLE_START not in text or TABLE_END not in text:
         raise PlotError(f"{datasheet} has no figure table markers")
     head, rest = text.split(TABLE_START, 1)
     _, tail = rest.split(TABLE_END, 1)
-    datasheet.write_text(head + figure_table(run, label) + tail)
+    datasheet.write_text(head + figure_table(run, label, column_run) + tail)
 
 
 def main(argv):
     run = pathlib.Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/sram"
-    label = argv[2] if len(argv) > 2 else f"the sign-off run in {run}"
+    label = argv[2] if len(argv) > 2 else f"the sign-off runs in {run} and beside it"
+    column_run = pathlib.Path(argv[3]) if len(argv) > 3 else run.parent / "column"
     try:
-        write_table(run, label, ROOT / "doc/datasheet.md")
+        write_table(run, label, column_run, ROOT / "doc/datasheet.md")
         access_by_corner(run, ROOT / "doc/access_by_corner.png")
         offset_corner = offset_distribution(run, ROOT / "doc/offset_distribution.png")
         hold_corner = hold_butterfly(run, ROOT / "doc/hold_butterfly.png")

@@ -13,7 +13,7 @@ CASES = ROOT / "tests/cases/plots"
 
 
 def run_folder(tmp_path, values="values.csv"):
-    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec").mkdir(parents=True)
     shutil.copy(CASES / values, tmp_path / "spec/values.csv")
     return tmp_path
 
@@ -46,7 +46,8 @@ def test_missing_energy_shares_fail(tmp_path):
 
 
 def test_table_gives_each_corner_its_spread(tmp_path):
-    table = plots.figure_table(run_folder(tmp_path), "a test run")
+    column = run_folder(tmp_path / "column", "column_values.csv")
+    table = plots.figure_table(run_folder(tmp_path / "sram"), "a test run", column)
     rows = {line.split(" | ")[0].lstrip("| "): line for line in table.splitlines() if line.startswith("| ")}
     assert "| 1.9 to 1.95 |" in rows["access_time"]
     assert "| -13.3 to 10.8 |" in rows["sa_offset"]
@@ -55,9 +56,21 @@ def test_table_gives_each_corner_its_spread(tmp_path):
     assert "| not run |" in rows["model_access"]
 
 
+def test_column_rows_come_from_the_column_run(tmp_path):
+    column = run_folder(tmp_path / "column", "column_values.csv")
+    table = plots.figure_table(run_folder(tmp_path / "sram"), "a test run", column)
+    rows = {line.split(" | ")[0].lstrip("| "): line for line in table.splitlines() if line.startswith("| ")}
+    cells = rows["bl_split_mismatch"].split(" | ")
+    assert (cells[3], cells[4], cells[7]) == ("", "127 to 132", "142")
+    assert "| not run |" in rows["sae_fall_margin_mismatch"]
+
+
 def test_a_run_with_no_values_fails(tmp_path):
+    column = run_folder(tmp_path / "column", "column_values.csv")
     with pytest.raises(plots.PlotError, match="values.csv"):
-        plots.figure_table(tmp_path, "a test run")
+        plots.figure_table(tmp_path / "sram", "a test run", column)
+    with pytest.raises(plots.PlotError, match="values.csv"):
+        plots.figure_table(run_folder(tmp_path / "sram"), "a test run", tmp_path / "nothing")
 
 
 def test_spread_of_equal_rounded_values_is_one_figure():

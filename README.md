@@ -183,9 +183,9 @@ Run the tests:
 
 `make signoff` runs the macro's sign-off, and `.ci/run` does what CI does
 from a clean clone: the tests, then `signoff run` on signoff/column.toml
-(the drawn column: DRC, LVS, extraction, its offset and the planted layout
-fault) and on signoff/sram.toml (the macro, which simulates the extracted
-column). `make layout` writes the column's GDS under build/layout/, `make
+(the drawn column: DRC, LVS, extraction, the column read under mismatch and
+the planted layout fault) and on signoff/sram.toml (the macro, which
+simulates the extracted column). `make layout` writes the column's GDS under build/layout/, `make
 tables` writes the sizing tables under build/, `make model CORNER=...` runs
 the model bench at one corner, `make flow` runs the sequencer's flow into
 build/flow, `make datasheet` remakes the datasheet's plots and figure table
