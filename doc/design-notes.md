@@ -692,3 +692,46 @@ the same number of time points, and an offset sample of the previous bench
 took 8 to 16 s at ff_hot where the 2026-12-26 note above gives 5.6 to
 9.7 s. That machine ran these simulations about 1.5 to 1.7 times slower,
 and at that speed the whole CI run would take about two hours.
+
+The landing CI run of d03604b stopped at its 120-minute limit. The macro's
+rows took 6,836 s, every march run was stopped at the 20-minute limit, and
+the planted faults did not finish. On the machine of 2026-12-27 a march
+phase took 23 to 25 minutes alone (tt, phase 0: 1,403 s; ss_cold, phase 0:
+1,491 s beside two other march runs), and by our estimate from single runs
+the macro's configuration held about 590 core-minutes on five slots. We cut it where no figure
+moves:
+
+- The column bench's 60 mismatch samples (about 2.4 minutes each) run in
+  the drawn column's configuration, whose three slots had sat idle. Its
+  deck includes the schematic cells, which signoff drops in the macro's
+  configuration. At ss_cold the two configurations give the same split for
+  samples 1 and 2 (358.3 and 360.1 mV, within 0.02 mV) and the same nominal
+  split (325.7 mV). The drawn column's configuration simulates the kit's
+  cells from their extraction, so clock to read enable is 0.819 ns there
+  against 0.800 ns, and the sae fall margin of sample 2 is 5.886 against
+  5.865 ns.
+- The drawn column's configuration no longer repeats the macro's offset
+  rows, 200 extracted samples (about 58 core-minutes).
+- The march may run for 30 minutes, signoff's longest, the first reads for
+  15 and the model bench for 20.
+
+By the same estimate that leaves about 450 core-minutes on the macro's five
+slots and about 150 on the column's three, so about 100 minutes on such a
+machine with eight cores. On two cores CI cannot finish: the march alone is ten runs of over
+20 minutes.
+
+We tried two ways to make the march itself cheaper, at ss_cold, phase 0,
+with ngspice alone on the signoff deck:
+
+- A step bound of 0.1 ns in place of the guard's breakpoints: the runs at tt
+  and ss_cold did not finish within the 20-minute limit, beside other runs,
+  so they gave no figure.
+- Three capacitors on their own driven with a 1.2 GHz sine through each read
+  window, so that their truncation error, not breakpoints, bounds the step.
+  The breakpoints restart the integration at first order from a 10 ps step,
+  and at tt 4,745 of the 9,171 time points fell in the read windows. The sine
+  cut the time points from 8,314 to 5,318 but the Newton iterations only from
+  43,199 to 37,011, and the run from 24.8 to 20.7 minutes. It moved the
+  access time from 5.057 to 5.120 ns, the split from 347.5 to 350.7 mV and
+  the read energy from 3.556 to 3.569 pJ. The guard agrees with a 50 ps step
+  within 0.2 % at ss_cold, so we kept it.
