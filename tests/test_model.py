@@ -416,3 +416,15 @@ def test_macro_deck_bounds_the_step_in_the_read_windows(tmp_path):
 
 def march_stop(cycles):
     return f"{model.march.edge_ns(len(cycles)) + 2:g}"
+
+
+def test_blocks_leave_out_the_macro_read(monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(model, "bench", lambda macro=True: calls.append(macro) or {"split_mv": 100.0})
+    assert model.main([]) == 0
+    assert model.main(["--blocks"]) == 0
+    assert calls == [True, False]
+    assert "split_mv = 100" in capsys.readouterr().out
+    assert model.main(["--macro"]) == 2
+    assert model.main(["--blocks", "--blocks"]) == 2
+    assert calls == [True, False]

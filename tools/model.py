@@ -524,7 +524,8 @@ def environment_value(name):
     return value
 
 
-def bench():
+def bench(macro=True):
+    """The bench's figures; without the macro read, the model's own figures only."""
     header = Path(environment_value("SIGNOFF_HEADER"))
     netlist = Path(environment_value("SIGNOFF_NETLIST"))
     folder = Path(environment_value("SIGNOFF_DIR"))
@@ -546,10 +547,11 @@ def bench():
     capacitance_waves = run_ngspice(capacitance, stages["capacitance"] / "capacitance.raw")
     lines = read_capacitance(vectors(capacitance_waves, ("v(rbl)", "v(rblb)"), capacitance))
     vos = nominal_offset(stages["offset"], header, netlist, vdd)
-    cycles, preset = macro_program()
-    macro = macro_deck(stages["macro"], header, netlist, cycles, preset)
-    run_ngspice(macro, stages["macro"] / "macro.raw")
-    t_transistor = read_macro(stages["macro"] / "macro.raw", cycles, preset)
+    if macro:
+        cycles, preset = macro_program()
+        deck = macro_deck(stages["macro"], header, netlist, cycles, preset)
+        run_ngspice(deck, stages["macro"] / "macro.raw")
+        t_transistor = read_macro(stages["macro"] / "macro.raw", cycles, preset)
 
     read = slowest(reads)
     values = parameters(read, lines, vos, vdd)
@@ -567,19 +569,23 @@ def bench():
         "t_access_column_ns": read["t_access"] * 1e9,
         "split_mv": split,
         "t_access_ns": t_model,
-        "t_access_transistor_ns": t_transistor,
-        "access_err_pct": 100 * abs(t_model - t_transistor) / t_transistor,
-        "access_model_less_transistor_pct": 100 * (t_model - t_transistor) / t_transistor,
     })
+    if macro:
+        figures.update({
+            "t_access_transistor_ns": t_transistor,
+            "access_err_pct": 100 * abs(t_model - t_transistor) / t_transistor,
+            "access_model_less_transistor_pct": 100 * (t_model - t_transistor) / t_transistor,
+        })
     return figures
 
 
 def main(argv):
-    if argv:
-        print("python3 tools/model.py runs as the signoff command bench 'model' and takes no arguments", file=sys.stderr)
+    if argv not in ([], ["--blocks"]):
+        print("python3 tools/model.py [--blocks] runs as the signoff command bench 'model', or with --blocks as "
+              "'model_blocks', which leaves out the whole-macro read", file=sys.stderr)
         return 2
     try:
-        figures = bench()
+        figures = bench(macro=not argv)
     except (ModelError, offset.OffsetError, march.MarchError, rawfile.RawError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -717,10 +717,9 @@ moves:
 
 By the same estimate that leaves about 450 core-minutes on the macro's five
 slots and about 150 on the drawn column's, so about 100 minutes on such a
-machine with eight cores. A column-bench run holds about 1.2 GB, against
-about 0.3 GB for an offset run, and in the first CI run with this split three
-of them beside five march runs (3.9 GB each) ran the machine out of memory:
-three march runs were killed. The drawn column's configuration now runs on
+machine with eight cores. A column-bench run holds about 1.2 GB, and in the
+first CI run with this split three of them beside five march runs (3.9 GB
+each) ran the machine out of memory: three march runs were killed. The drawn column's configuration now runs on
 two slots, so its 60 samples take about 72 minutes, within the macro's run. On two cores CI cannot finish: the march alone is ten runs of over
 20 minutes.
 

@@ -75,7 +75,12 @@ bench. The macro's wake-up is the first_read bench's.
 | t_access_transistor_ns | the whole macro's, in the same bench |
 | access_err_pct | their difference over the transistors' figure, unsigned (row model_access, at most 10 %) |
 | access_model_less_transistor_pct | the same, signed |
-| split_mv | the model's split (row model_split, at least 90 mV) |
+| split_mv | the model's split (row model_split, at least 90 mV, read from model_blocks) |
+
+`python3 tools/model.py --blocks` is the bench model_blocks: the same runs
+without the whole-macro read, so it prints neither t_access_transistor_ns
+nor the errors. The model_split row and its planted fault read it, which
+keeps whole-macro runs out of the fault.
 
 The bench also prints each parameter, the capacitance of both read bitlines,
 the column's own split, sense time and access time, and tau_growth_ns. It
@@ -122,4 +127,5 @@ tests/faults/read_stack_half_width.patch draws the bitcell's read stack at
 half width. At fs_hot I_read falls from 13.9 to 6.0 uA and C_bl from 28.0
 to 23.5 fF, so the model's split falls from 174.6 to 84.6 mV and the
 model_split row fails (the column's own split fell to 69 mV). It was run
-by hand on a patched copy at fs_hot; CI runs it at every corner.
+by hand on a patched copy at fs_hot; CI runs it at every corner with
+model_blocks.
