@@ -87,42 +87,27 @@ phase of clk, so a clock stopped high draws its current as well.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit d19af91 (2026-12-26, 78 minutes on 8 cores), except the rows named
-in the next paragraph. It ran `signoff run -j 3 signoff/column.toml`,
-which ended SIGNOFF PASS, beside `signoff run -j 5 signoff/sram.toml`,
-which ended SIGNOFF OPEN with its one failure (sa_drain_margin) on the
-pending list and its three planted faults caught. The column periphery is
-simulated as its extraction everywhere except in sa_op, whose own column
-is built from the schematic parts it probes, and every other block is
-judged on its schematic. "Worst" is the worst of the five corners, or of
-the corners that the row names. doc/datasheet.md has every row at every
-corner.
-
-After that run the drawn column's input tracks were shielded from sae and
-the tail node, and the offset bench now lets the bitlines float as in a
-read (doc/colperiph_layout.md, doc/sense_amp.md). The two offset rows come
-from the CI run of commit d03604b (2026-12-27), whose `signoff run -j 3
-signoff/column.toml` ended SIGNOFF PASS. The column-bench rows (split at
-sae, sae fall margin and the kickback row without mismatch) come from
-`signoff sim signoff/sram.toml column --samples 0` on that commit. The
-macro's own sign-off (signoff/sram.toml) has not finished on that commit.
-On the machine that ran it, each march run took over 20 minutes against
-about 12 in the run of d19af91, and passed its 20-minute limit, so the rows of the march, the
-first reads, the model, the address test, the leakage, the energy and the
-mismatch runs of the column bench are still those of d19af91, on the
-previous drawing.
+commit 073ed92 (2026-12-27, 113 minutes on 8 cores). It ran `signoff run
+-j 2 signoff/column.toml`, which ended SIGNOFF PASS, beside `signoff run -j
+5 signoff/sram.toml`, which ended SIGNOFF OPEN with its two failures
+(sa_drain_margin and sa_inversion) on the pending list and its three planted
+faults caught. The column periphery is simulated as its extraction
+everywhere except in sa_op, whose own column is built from the schematic
+parts it probes, and every other block is judged on its schematic. "Worst"
+is the worst of the five corners, or of the corners that the row names.
+doc/datasheet.md has every row at every corner.
 
 | figure | limit | tt | worst | met |
 |---|---|---|---|---|
 | bit errors, checkerboard and inverse | 0 | 0 | 0, every corner | yes |
-| read access time (march) | 8 ns | 1.91 ns | 5.15 ns, sf_cold | yes |
+| read access time (march) | 8 ns | 1.93 ns | 5.20 ns, sf_cold | yes |
 | read-bitline split at sae (column) | at least 90 mV | 354 mV | 163 mV, fs_hot | yes |
-| split at sae, 20 mismatch samples (column) | at least 90 mV | | 127 mV, fs_hot | yes |
-| split at sae in the march | at least 90 mV | 365 mV | 157 mV, fs_hot | yes |
+| split at sae, 20 mismatch samples (column) | at least 90 mV | | 135 mV, fs_hot | yes |
+| split at sae in the march | at least 90 mV | 374 mV | 164 mV, fs_hot | yes |
 | sense-amplifier offset, 3 sigma of 40 samples, extracted, floating bitlines | 30 mV | -13.2, +22.4 mV | +24.1 mV, ff_hot | yes |
 | hold SNM at 1.2 V | at least 200 mV | 505 mV | 400 mV, sf_cold | yes |
-| standby leakage per bit, clk stopped low, ce low, zeros held at q | 10 nA at ff_hot | | 7.69 nA, ff_hot | yes |
-| read energy per word | 6 pJ at tt | 5.50 and 5.51 pJ | tt only | yes |
+| standby leakage per bit, clk stopped low, ce low, zeros held at q | 10 nA at ff_hot | | 7.71 nA, ff_hot | yes |
+| read energy per word | 6 pJ at tt | 5.53 and 5.54 pJ | tt only | yes |
 | write margin at fs_hot | at least 120 mV | | 295 mV | yes |
 | clock to read enable | 0.9 ns | 0.225 ns | 0.80 ns, ss_cold | yes |
 | sae fall margin after the output latch has captured | at least 0.2 ns | 1.28 ns | 0.97 ns, ff_hot | yes |
@@ -133,31 +118,32 @@ previous drawing.
 | step on vbn when sae rises | at most 20 mV | 13.4 mV | 17.0 mV, ff_hot | yes |
 | input hold margin at the pins | at least 0.3 ns | 0.67 ns | 0.39 ns, ff_hot | yes |
 | first read after a write or idle cycles, bit errors | 0 | 0 | 0, every corner | yes |
-| vbn at that read against settled, clock restarted after a stop | within 10 mV | -1.7 mV | -3.1 mV, ss_cold | yes |
+| vbn at that read against settled, clock restarted after a stop | within 10 mV | -1.7 mV | -3.3 mV, ss_cold | yes |
 | bit errors, one-hot address test | 0 | 0 | tt only | yes |
 | offset, 3 sigma (stretch) | 20 mV | 22.4 mV | 24.1 mV, ff_hot | no, met at ss_cold and sf_cold only |
 | bit errors at 1.1 V (stretch) | 0 | 0 | tt only | yes |
-| bitline differential left by kickback during the decision | at least 90 mV | 361 mV | 167 mV, fs_hot; 131 mV under mismatch | yes |
-| model access time against a whole-macro transistor read | within 10 % | 3.4 % | 4.95 %, sf_cold | yes |
-| model's split at sae | at least 90 mV | 363 mV | 175 mV, fs_hot | yes |
+| bitline differential left by kickback during the decision | at least 90 mV | 361 mV | 167 mV, fs_hot; 138 mV under mismatch | yes |
+| model access time against a whole-macro transistor read | within 10 % | 1.8 % | 3.9 %, sf_cold | yes |
+| model's split at sae | at least 90 mV | 365 mV | 174 mV, fs_hot | yes |
 | logic bench around the model, failures | 0 | 0 in 517 checks | | yes |
 | unknown outputs after reset, logic bench | 0 | 0 | | yes |
 | sequencer flow, worst setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | | 0.708 ns setup, 0.231 ns hold | yes |
 | sequencer flow, routing and DRC violations | 0 | | 0 | yes |
 
 The read energy at tt is spent as 0.88 pJ on the read bitlines and
-precharge, 2.32 pJ in the column periphery, 0.69 pJ in the decoder and
+precharge, 2.34 pJ in the column periphery, 0.69 pJ in the decoder and
 wordline drivers, 1.48 pJ in control_driver and the delay line and 0.12 pJ
 in the bias (march, phase 0). The march integrates with gear and a step
 guard in each read window; against a run with a 50 ps step its figures
 agree within 1 % (doc/design-notes.md).
 
 The rows that are not met and the crossings' misses (doc/corners.md) are
-listed with their reasons in `signoff/pending`. Two items stay open. The
-pair's drain margin misses 50 mV at the three 1.2 V corners (25.2 mV at
-fs_hot), and the bias is a resistor string rather than a reference that
-follows the nfet's specific current. Each has three attempts recorded in
-doc/design-notes.md.
+listed with their reasons in `signoff/pending`. Three items stay open. The
+pair's drain margin misses 50 mV at the three 1.2 V corners (25.0 mV at
+fs_hot); the pair's inversion level is 25.1 at ff_hot against the row's
+25; and the bias is a resistor string rather than a reference that follows
+the nfet's specific current, which is the cause of the second. The first
+and third have three attempts each recorded in doc/design-notes.md.
 
 ## Use
 

@@ -21,14 +21,8 @@ Each figure below says where it comes from:
   OpenROAD flow.
 
 Unless a figure names another run, it comes from the CI run of `.ci/run`
-on a clean clone of commit d19af91 (2026-12-26). The drawn column's input
-tracks were shielded after that run, and the offset bench now lets the
-bitlines float as in a read. The offset figures and the offset plot come
-from the CI run of commit d03604b (2026-12-27, `signoff run
-signoff/column.toml`, SIGNOFF PASS), and the split at sae from `signoff
-sim signoff/sram.toml column --samples 0` on that commit. The macro's
-sign-off did not finish on that commit, so every other figure is still
-that of d19af91, on the previous drawing.
+on a clean clone of commit 073ed92 (2026-12-27), with the drawn column's
+shielded input tracks and the offset bench's floating bitlines.
 
 ## Pins
 
@@ -68,7 +62,7 @@ a sky130_fd_sc_hd buf_2 from a 100 ps edge.
 |---|---|---|
 | input setup (ce, we, a, d) | 7.5 ns | the qualifiers at ss_cold set it (doc/sequencer.md) |
 | input hold | 0 ns | inputs may change at the rising edge; at least 0.39 ns of margin, ff_hot (input_timing) |
-| read access time, clk to q | 8 ns max | 5.15 ns at sf_cold, 1.91 ns at tt (march, extracted column) |
+| read access time, clk to q | 8 ns max | 5.20 ns at sf_cold, 1.93 ns at tt (march, extracted column) |
 | q held | until the next read | writes and idle cycles leave q unchanged |
 
 A read is latched on the rising edge and its word appears on q within the
@@ -96,13 +90,13 @@ first access after reset gets a full high phase.
 
 | figure | limit | tt | worst | from |
 |---|---|---|---|---|
-| read access time | 8 ns | 1.91 ns | 5.15 ns, sf_cold | extracted column |
-| model access time against transistors | within 10 % | 3.4 % | 4.95 %, sf_cold | model |
+| read access time | 8 ns | 1.93 ns | 5.20 ns, sf_cold | extracted column |
+| model access time against transistors | within 10 % | 1.8 % | 3.9 %, sf_cold | model |
 | read-bitline split at sae | at least 90 mV | 354 mV | 163 mV, fs_hot | extracted column |
 | sense-amplifier offset, 3 sigma of 40 samples | 30 mV | -13.2 and +22.4 mV | +24.1 mV, ff_hot | extracted column |
 | hold static noise margin at 1.2 V | at least 200 mV | 505 mV | 400 mV, sf_cold | schematic |
-| standby leakage per bit, clk stopped low, ce low | 10 nA at ff_hot | | 7.69 nA | extracted column |
-| read energy per word, sequencer excluded | 6 pJ at tt | 5.50 and 5.51 pJ | tt only | extracted column |
+| standby leakage per bit, clk stopped low, ce low | 10 nA at ff_hot | | 7.71 nA | extracted column |
+| read energy per word, sequencer excluded | 6 pJ at tt | 5.53 and 5.54 pJ | tt only | extracted column |
 
 ![Read access time by corner](access_by_corner.png)
 
@@ -126,30 +120,23 @@ the bitcell must meet (doc/colperiph_layout.md).
 
 <!-- figure table: written by doc/plots.py -->
 
-Every row of signoff/sram.toml as measured by the CI run of `.ci/run` on a
-clean clone of commit d19af91 (2026-12-26), except sa_offset and
-sa_offset_stretch (CI run of d03604b, signoff/column.toml, with the same
-rows and samples) and bl_split, sae_fall_margin and bl_decision
-(`signoff sim signoff/sram.toml column --samples 0` on d03604b), which are
-of the shielded drawing, and sa_source_margin, sa_drain_margin, the two
-agreement rows and sa_inversion (`signoff sim signoff/sram.toml sa_op
---corner C` on f018156, which reads the pair from both sides). Each cell
-gives the value at
-that corner, or the least and greatest where the row has several (phases,
-supplies, mismatch samples, or the two ends of a 3-sigma spread). A stretch
-row gates nothing.
+Every row of signoff/sram.toml and signoff/column.toml as measured by the
+CI run of `.ci/run` on a clean clone of commit 073ed92 (2026-12-27, 113
+minutes on 8 cores). Each cell gives the value at that corner, or the least
+and greatest where the row has several (phases, supplies, mismatch samples,
+or the two ends of a 3-sigma spread). A stretch row gates nothing.
 
 | row | limit | unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | at most 0 | bits | 0 |  |  |  |  | extracted column |
 | function | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column |
-| access_time | at most 8 | ns | 1.91 | 5.01 | 1.34 | 5.15 | 3.21 to 3.23 | extracted column |
+| access_time | at most 8 | ns | 1.92 to 1.93 | 5.06 | 1.35 to 1.36 | 5.2 | 3.26 to 3.27 | extracted column |
 | sa_offset | at least -30 and at most 30 | mV | -13.2 to 22.4 | -12.4 to 19.2 | -13.1 to 24.1 | -12.5 to 19.1 | -12.4 to 20.9 | extracted column |
 | bl_split | at least 90 | mV | 354 | 326 | 369 | 479 | 163 | extracted column |
 | hold_snm | at least 200 | mV | 505 | 534 | 487 | 400 | 512 | schematic |
-| standby_leakage | at most 10 | nA |  |  | 7.69 |  |  | extracted column |
-| read_energy | at most 6 | pJ | 5.5 to 5.51 |  |  |  |  | extracted column |
-| model_access | at most 10 | % | 3.41 | 1.14 | 1.84 | 4.95 | 0.358 | model |
+| standby_leakage | at most 10 | nA |  |  | 7.71 |  |  | extracted column |
+| read_energy | at most 6 | pJ | 5.53 to 5.54 |  |  |  |  | extracted column |
+| model_access | at most 10 | % | 1.79 | 1.29 | 0.612 | 3.9 | 0.258 | model |
 | logic_bench | at most 0 | checks | 0 |  |  |  |  | logic |
 | logic_reset | at most 0 | outputs | 0 |  |  |  |  | logic |
 | flow_setup | at least 0 | ns | 0.708 |  |  |  |  | flow |
@@ -164,13 +151,10 @@ row gates nothing.
 | read_enable_once | at least 1 and at most 1 | rises | 1 | 1 | 1 | 1 | 1 | extracted column |
 | sense_enable_once | at least 1 and at most 1 | rises | 1 | 1 | 1 | 1 | 1 | extracted column |
 | sae_fall_margin | at least 0.2 | ns | 1.28 | 5.58 | 0.973 | 5.58 | 2.8 | extracted column |
-| sae_fall_margin_mismatch | at least 0.2 | ns |  | 4.2 to 6.14 |  | 3.74 to 6.37 | 2.23 to 3.22 | extracted column |
-| bl_split_mismatch | at least 90 | mV |  | 249 to 350 |  | 377 to 521 | 127 to 172 | extracted column |
 | bl_decision | at least 90 | mV | 361 | 334 | 375 | 490 | 167 | extracted column |
-| bl_decision_mismatch | at least 90 | mV |  | 256 to 357 |  | 387 to 532 | 131 to 176 | extracted column |
-| march_split | at least 90 | mV | 365 | 339 | 385 | 532 | 157 | extracted column |
-| access_budget | at most 6.5 | ns |  | 5.01 |  | 5.15 |  | extracted column |
-| wordline_glitch | at most 100 | mV | 7.56 to 8.22 | 3.16 to 3.31 | 9.51 to 11.4 | 4.35 | 5.75 to 7.12 | extracted column |
+| march_split | at least 90 | mV | 374 to 375 | 347 | 395 | 539 | 164 | extracted column |
+| access_budget | at most 6.5 | ns |  | 5.06 |  | 5.2 |  | extracted column |
+| wordline_glitch | at most 100 | mV | 7.56 to 8.19 | 3.15 to 3.3 | 9.52 to 11.4 | 4.35 | 5.7 to 7.1 | extracted column |
 | release_margin | at least 0.3 | ns | 0.922 | 3.63 | 0.646 | 3.92 | 1.76 | extracted column |
 | timed_bits | at least 256 and at most 256 | bits | 256 | 256 | 256 | 256 | 256 | extracted column |
 | address_tt | at most 0 | bits | 0 |  |  |  |  | extracted column |
@@ -179,11 +163,14 @@ row gates nothing.
 | acm_source_agreement | at least -20 and at most 20 | mV | 7.38 | 5.98 | -2.19 | 7.71 | -3.72 | schematic |
 | acm_drain_agreement | at least -20 and at most 20 | mV | -4.92 | -6.1 | -2.12 | -5.89 | -3.16 | schematic |
 | first_read_errors | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column |
-| first_read_bias | at least -10 and at most 10 | mV | -1.7 | -3.13 | -2.45 | -0.957 | -0.544 | extracted column |
-| bias_step | at most 20 | mV | 13.4 | 7.44 | 17 | 8.89 | 8.12 | extracted column |
+| first_read_bias | at least -10 and at most 10 | mV | -1.66 | -3.25 | -2.1 | -2.29 | -0.533 | extracted column |
+| bias_step | at most 20 | mV | 13.4 | 7.39 | 17 | 8.84 | 8.13 | extracted column |
 | sa_inversion | at least 6 and at most 25 |  | 20.4 | 11.2 | 25.1 | 8.14 | 11.2 | schematic |
-| model_split | at least 90 | mV | 363 | 344 | 365 | 493 | 175 | model |
+| model_split | at least 90 | mV | 365 | 344 | 366 | 498 | 174 | model |
 | write_margin | at least 120 | mV |  |  |  |  | 295 | schematic |
+| sae_fall_margin_mismatch | at least 0.2 | ns |  | 4.21 to 6.16 |  | 3.82 to 6.32 | 2.1 to 3.22 | extracted column |
+| bl_split_mismatch | at least 90 | mV |  | 259 to 360 |  | 390 to 534 | 135 to 180 | extracted column |
+| bl_decision_mismatch | at least 90 | mV |  | 267 to 369 |  | 400 to 546 | 138 to 184 | extracted column |
 
 <!-- end of figure table -->
 
