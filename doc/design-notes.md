@@ -719,9 +719,21 @@ By the same estimate that leaves about 450 core-minutes on the macro's five
 slots and about 150 on the drawn column's, so about 100 minutes on such a
 machine with eight cores. A column-bench run holds about 1.2 GB, and in the
 first CI run with this split three of them beside five march runs (3.9 GB
-each) ran the machine out of memory: three march runs were killed. The drawn column's configuration now runs on
-two slots, so its 60 samples take about 72 minutes, within the macro's run. On two cores CI cannot finish: the march alone is ten runs of over
-20 minutes.
+each) ran the machine out of memory: three march runs were killed. The
+drawn column's configuration now runs on two slots, so its 60 samples take
+about 72 minutes by the same estimate, within the macro's run. On two cores
+CI cannot finish: the march alone is ten runs of over 20 minutes.
+
+The clean-clone CI run of 073ed92 (2026-12-27, this machine, 8 cores) took
+6,806 s, against the 7,200 s limit. The macro's rows took 5,865 s, with
+march phases of 28 to 30 minutes side by side, and its three planted faults
+844 s; the drawn column's rows took 4,659 s on two slots. A machine that is
+slower still would pass the limit again. What would bring the run well
+under it is fewer whole-macro runs or a cheaper one: each holds about 3.9 GB
+of device models, which caps the macro's configuration at five slots, and
+its device evaluations, not its time points, set its length (a coarser
+guard and a looser reltol each cut the Newton iterations of a march phase
+at ss_cold by 12 to 13 % and its run time by 1 to 3 %).
 
 We tried two ways to make the march itself cheaper, at ss_cold, phase 0,
 with ngspice alone on the signoff deck:
