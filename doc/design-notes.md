@@ -733,7 +733,7 @@ under it is fewer whole-macro runs or a cheaper one: each holds about 3.9 GB
 of device models, which caps the macro's configuration at five slots, and
 its device evaluations, not its time points, set its length (a coarser
 guard and a looser reltol each cut the Newton iterations of a march phase
-at ss_cold by 12 to 13 % and its run time by 1 to 3 %).
+at ss_cold by 12 to 13 % but its analysis time by only 1 to 3 %).
 
 We tried two ways to make the march itself cheaper, at ss_cold, phase 0,
 with ngspice alone on the signoff deck:
