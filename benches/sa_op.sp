@@ -151,9 +151,10 @@ meas tran rbl_onset find v(rbl) at=t_onset
 * all-region model's n at that bias.
 meas tran ut_k find v(ut) at=t_op
 let n_tail = 1+gmb_tail/gm_tail
-* The pair's level is that of its two sides together: kickback parts the
-* bitlines by a few mV by this instant, which moves one side's current by a
-* few per cent either way, while the row asks for the pair at equal inputs.
+* The pair's level is that of its two sides together: at ff_hot kickback
+* parts the leaking bitlines by a few mV by this instant, which moves one
+* side's current by about 1.5 % either way, while the row asks for the pair
+* at equal inputs.
 let n_pair = 1+(gmb_pair+gmb_pair_n)/(gm_pair+gm_pair_n)
 let n_onset = 1+gmb_onset/gm_onset
 let gmid_tail = gm_tail/i_tail

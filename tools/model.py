@@ -533,7 +533,8 @@ def bench(macro=True):
     for path in (header, netlist, KIT_CELLS, *(ROOT / name for name in MACRO_INCLUDES)):
         if not path.exists():
             raise ModelError(f"{path} does not exist")
-    stages = {name: folder / name for name in ("macro", "column", "capacitance", "offset", "model")}
+    stage_names = ("column", "capacitance", "offset", "model") + (("macro",) if macro else ())
+    stages = {name: folder / name for name in stage_names}
     for stage in stages.values():
         stage.mkdir(exist_ok=True)
 
@@ -547,11 +548,6 @@ def bench(macro=True):
     capacitance_waves = run_ngspice(capacitance, stages["capacitance"] / "capacitance.raw")
     lines = read_capacitance(vectors(capacitance_waves, ("v(rbl)", "v(rblb)"), capacitance))
     vos = nominal_offset(stages["offset"], header, netlist, vdd)
-    if macro:
-        cycles, preset = macro_program()
-        deck = macro_deck(stages["macro"], header, netlist, cycles, preset)
-        run_ngspice(deck, stages["macro"] / "macro.raw")
-        t_transistor = read_macro(stages["macro"] / "macro.raw", cycles, preset)
 
     read = slowest(reads)
     values = parameters(read, lines, vos, vdd)
@@ -571,6 +567,10 @@ def bench(macro=True):
         "t_access_ns": t_model,
     })
     if macro:
+        cycles, preset = macro_program()
+        deck = macro_deck(stages["macro"], header, netlist, cycles, preset)
+        run_ngspice(deck, stages["macro"] / "macro.raw")
+        t_transistor = read_macro(stages["macro"] / "macro.raw", cycles, preset)
         figures.update({
             "t_access_transistor_ns": t_transistor,
             "access_err_pct": 100 * abs(t_model - t_transistor) / t_transistor,
