@@ -12,7 +12,7 @@ vphase phase 0 0
 * vbn is read at each sae edge, so the step is held to 0.2 ns rather than
 * the march's 10 ns. The run goes 2 ns past the last cycle.
 .control
-tran 0.2n 372n
+tran 0.2n 432n
 write first_read.raw
 rusage all
 .endc

@@ -80,10 +80,13 @@ module model_tb;
     for (int row = 0; row < TIMED; row++)
       access(1'b1, 1'b1, row[3:0], row % 2 ? ~WORD : WORD);
 
-    // A priming read, so that the first timed read complements it
+    // A priming read, so that the first timed read complements it, and an
+    // idle cycle ahead of the second timed read
     read_back(4'd1, ~WORD, 1'b0);
-    for (int row = 0; row < TIMED; row++)
+    for (int row = 0; row < TIMED; row++) begin
+      if (row == 1) access(1'b0, 1'b0, '0, '0);
       read_back(row[3:0], row % 2 ? ~WORD : WORD, 1'b1);
+    end
 
     $display("model_tb: reads=%0d failures=%0d t_access_ns=%0.4f split_mv=%0.3f", reads, failures, worst_ns, dut.split_mv);
     $finish;

@@ -298,3 +298,102 @@ def test_error_counting_stimuli_carry_no_step_guard():
     for name in ("rw_stimulus.sp", "first_read_stimulus.sp"):
         assert "step_guard" not in (benches / name).read_text()
     assert "vstep_guard" in (benches / "march_stimulus.sp").read_text()
+
+
+# FIRST READS
+
+def qualifier_waves(cycles, edges, time, settle=None):
+    """Ideal qualifiers: each takes its cycle's level a lead ahead of the edge, 1.5 ns by default."""
+    settle = settle or {}
+    waves = {}
+    for name, op in march.QUALIFIERS.items():
+        wave = np.zeros_like(time)
+        level = 0.0
+        for k, cycle in enumerate(cycles):
+            target = VDD if cycle.op == op else 0.0
+            if target != level:
+                # A 100 ps ramp whose 90 % (or 10 %) point is the given lead ahead of the edge
+                lead = settle.get((k, name), 1.5e-9)
+                wave += ramp(time, edges[k] - lead - 0.09e-9, 0, target - level)
+                level = target
+        waves[name] = wave
+    return waves
+
+
+def test_idle_read_access_takes_only_reads_after_an_idle_cycle():
+    cycles, _ = march.first_read_program()
+    after_idle = [k for k, c in enumerate(cycles) if c.timed and cycles[k - 1].op == "idle"]
+    after_other = [k for k, c in enumerate(cycles) if c.timed and cycles[k - 1].op != "idle"]
+    assert len(after_idle) == 2 and len(after_other) == 2
+    for idle, other in ((after_idle[0], after_other[1]), (after_idle[1], after_other[0])):
+        vectors, edges = run(cycles, {(idle, 5): 6.5e-9, (other, 2): 7.5e-9})
+        time = vectors["time"]
+        assert march.idle_read_access_ns(time, vectors, cycles, VDD, edges) == pytest.approx(6.5, abs=0.05)
+        _, worst, _ = march.read_figures(time, vectors, cycles, VDD, edges)
+        assert worst == pytest.approx(7.5, abs=0.05)
+
+
+def test_idle_read_access_needs_a_read_after_an_idle_cycle():
+    cycles, _ = march.march_program(0)
+    vectors, edges = run(cycles)
+    with pytest.raises(march.MarchError, match="no timed read after an idle cycle"):
+        march.idle_read_access_ns(vectors["time"], vectors, cycles, VDD, edges)
+
+
+def test_q_moves_counts_bits_that_move_outside_reads():
+    cycles, _ = march.first_read_program()
+    vectors, edges = run(cycles)
+    time = vectors["time"]
+    assert march.q_moves(time, vectors, cycles, VDD, edges) == 0
+    write = next(k for k, c in enumerate(cycles) if c.op == "write" and cycles[k - 1].op == "read" and c.address == 1)
+    # A pulse of 0.2 vdd on one bit in the write cycle, and of 0.05 vdd on another
+    vectors["q3"] = vectors["q3"] + ramp(time, edges[write] + 2e-9, 0, 0.2 * VDD) - ramp(time, edges[write] + 4e-9, 0, 0.2 * VDD)
+    vectors["q9"] = vectors["q9"] + ramp(time, edges[write] + 2e-9, 0, 0.05 * VDD)
+    assert march.q_moves(time, vectors, cycles, VDD, edges) == 1
+    # A read's own change of q does not count.
+    read = next(k for k, c in enumerate(cycles) if c.timed)
+    vectors["q11"] = vectors["q11"] + ramp(time, edges[read] + 2e-9, 0, 0.5 * VDD) - ramp(time, edges[read] + 4e-9, 0, 0.5 * VDD)
+    assert march.q_moves(time, vectors, cycles, VDD, edges) == 1
+
+
+def test_qualifier_lead_is_the_smallest_and_goes_negative_when_late():
+    cycles, _ = march.first_read_program()
+    vectors, edges = run(cycles)
+    time = vectors["time"]
+    read = next(k for k, c in enumerate(cycles) if c.timed and cycles[k - 1].op == "idle")
+    write = next(k for k, c in enumerate(cycles) if c.op == "write" and cycles[k - 1].op == "read")
+    for first, second in (((read, "rd_q"), (write, "wr_q")), ((write, "wr_q"), (read, "rd_q"))):
+        vectors.update(qualifier_waves(cycles, edges, time, {first: 0.4e-9, second: 0.8e-9}))
+        assert march.qualifier_lead_ns(time, vectors, cycles, VDD, edges) == pytest.approx(0.4, abs=0.01)
+    # rd_q falling 0.6 ns after the edge of the write that follows a read
+    vectors.update(qualifier_waves(cycles, edges, time, {(write, "rd_q"): -0.6e-9}))
+    assert march.qualifier_lead_ns(time, vectors, cycles, VDD, edges) == pytest.approx(-0.6, abs=0.01)
+
+
+def test_qualifier_that_never_settles_fails():
+    cycles, _ = march.first_read_program()
+    vectors, edges = run(cycles)
+    time = vectors["time"]
+    vectors.update(qualifier_waves(cycles, edges, time))
+    read = next(k for k, c in enumerate(cycles) if c.timed)
+    vectors["bias_en"] = np.where(time > edges[read] - 5e-9, 0.85 * VDD, vectors["bias_en"])
+    with pytest.raises(march.MarchError, match="bias_en is not settled"):
+        march.qualifier_lead_ns(time, vectors, cycles, VDD, edges)
+
+
+def test_first_read_bias_is_against_the_last_read_after_a_read():
+    cycles, _ = march.first_read_program()
+    vectors, edges = run(cycles)
+    time = vectors["time"]
+    sae = np.zeros_like(time)
+    vbn = np.full_like(time, 0.70)
+    levels = {}
+    for k, cycle in enumerate(cycles):
+        if cycle.timed:
+            sae += ramp(time, edges[k] + 2e-9, 0, VDD) - ramp(time, edges[k] + 8e-9, 0, VDD)
+            levels[k] = 0.70 if cycles[k - 1].op == "read" else 0.70 - 0.002 * len(levels)
+            vbn = np.where((time > edges[k]) & (time < edges[k] + 10e-9), levels[k], vbn)
+    vectors["sae"], vectors["vbn"] = sae, vbn
+    figures = march.first_read_figures(time, vectors, cycles, VDD, edges)
+    assert figures["vbn_settled_mv"] == pytest.approx(700, abs=0.1)
+    assert figures["vbn_error_mv"] == pytest.approx(-2 * (len(levels) - 1), abs=0.1)

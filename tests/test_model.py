@@ -398,6 +398,8 @@ def test_macro_program_complements_every_timed_read():
         assert before.word ^ after.word == 0xFFFF
     for cycle in reads:
         assert preset[cycle.address] == cycle.word
+    after_idle = [k for k, cycle in enumerate(cycles) if cycle.timed and cycles[k - 1].op == "idle"]
+    assert len(after_idle) == 1
 
 
 def test_macro_deck_bounds_the_step_in_the_read_windows(tmp_path):

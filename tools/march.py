@@ -78,8 +78,8 @@ def first_read_program():
     are the wake-up that the macro needs after power-up or a stopped clock.
 
     Row 0 is written with the complement of row 1, so every read complements
-    the one before and each is timed. The last read follows a read, so its vbn
-    at sae is the settled level against which the others are measured.
+    the one before and each is timed. The last timed read that follows a read
+    gives the settled vbn at sae against which the others are measured.
     """
     word = FIRST_READ_WORD
     cycles = [Cycle("idle") for _ in range(RESET_CYCLES + WAKE_CYCLES)]
@@ -87,6 +87,9 @@ def first_read_program():
     cycles += [Cycle("write", 0, word ^ 0xFFFF), Cycle("read", 0, word ^ 0xFFFF, timed=True)]
     cycles += [Cycle("idle") for _ in range(IDLE_CYCLES)]
     cycles += [Cycle("read", 1, word, timed=True), Cycle("read", 0, word ^ 0xFFFF, timed=True)]
+    # A write after a read, to a row that holds the complement of q, so that
+    # a read run by mistake in the write cycle flips every bit of q.
+    cycles += [Cycle("write", 1, word), Cycle("idle"), Cycle("read", 1, word, timed=True)]
     return cycles, [word] * ROWS
 
 
@@ -386,15 +389,78 @@ def clock_to_enable_ns(time, vectors, cycles, vdd, edges):
 
 
 def first_read_figures(time, vectors, cycles, vdd, edges):
-    """vbn at sae of each timed read that follows a write or idle cycle, against the last timed read's."""
+    """vbn at sae of each timed read that follows a write or idle cycle, against the last timed read after a read."""
     levels = []
     for k, found in sae_rises(time, vectors, cycles, vdd, edges).items():
         levels.append((cycles[k - 1].op != "read", value_at(time, vectors["vbn"], found[0])))
-    if len(levels) < 2 or levels[-1][0] or not any(first for first, _ in levels):
-        raise MarchError("the program needs a first read and a last read that follows a read")
-    settled = levels[-1][1]
-    errors = [level - settled for first, level in levels if first]
-    return {"vbn_error_mv": max(errors, key=abs) * 1e3, "vbn_settled_mv": settled * 1e3}
+    settled = [level for first, level in levels if not first]
+    if not settled or not any(first for first, _ in levels):
+        raise MarchError("the program needs a first read and a timed read that follows a read")
+    errors = [level - settled[-1] for first, level in levels if first]
+    return {"vbn_error_mv": max(errors, key=abs) * 1e3, "vbn_settled_mv": settled[-1] * 1e3}
+
+
+def idle_read_access_ns(time, vectors, cycles, vdd, edges):
+    """Access time of the timed reads that follow an idle cycle, the slowest."""
+    after_idle = [Cycle(c.op, c.address, c.word, c.timed and k > 0 and cycles[k - 1].op == "idle")
+                  for k, c in enumerate(cycles)]
+    if not any(cycle.timed for cycle in after_idle):
+        raise MarchError("the program has no timed read after an idle cycle")
+    errors, worst, timed = read_figures(time, vectors, after_idle, vdd, edges)
+    if errors or timed == 0:
+        raise MarchError(f"the reads after an idle cycle had {errors} wrong bits and {timed} timed bits")
+    return worst
+
+
+def q_moves(time, vectors, cycles, vdd, edges):
+    """Bits of q that move by more than 10 % of vdd in a write or idle cycle after the first read."""
+    first = next((k for k, cycle in enumerate(cycles) if cycle.op == "read"), None)
+    if first is None:
+        raise MarchError("the program has no read")
+    moved = 0
+    for k in range(first + 1, len(cycles)):
+        if cycles[k].op == "read":
+            continue
+        stop = edges[k + 1] if k + 1 < len(edges) else edges[k] + PERIOD_NS * 1e-9
+        if stop > time[-1]:
+            raise MarchError(f"the run stops before the end of cycle {k}")
+        window = (time >= edges[k]) & (time <= stop)
+        for bit in range(BITS):
+            wave = vectors[f"q{bit}"]
+            moved += bool(np.max(np.abs(wave[window] - value_at(time, wave, edges[k]))) > 0.1 * vdd)
+    return moved
+
+
+QUALIFIERS = {"rd_q": "read", "bias_en": "read", "wr_q": "write"}
+
+
+def qualifier_lead_ns(time, vectors, cycles, vdd, edges):
+    """Smallest lead of a qualifier's 90 % settling ahead of the clock edge that uses it.
+
+    Each qualifier must hold the level of its cycle's operation from this
+    lead until the next fall of clk. Negative when it settles after the edge.
+    """
+    smallest = None
+    for k in range(RESET_CYCLES, len(cycles)):
+        stop = edges[k] + PERIOD_NS * 0.5e-9
+        for name, op in QUALIFIERS.items():
+            high = cycles[k].op == op
+            wave = vectors[name] - (0.9 * vdd if high else 0.1 * vdd)
+            wrong = (wave < 0) if high else (wave > 0)
+            index = np.nonzero((time > edges[k - 1]) & (time <= stop))[0]
+            if len(index) < 2 or wrong[index[-1]]:
+                raise MarchError(f"{name} is not settled at the end of the high phase of cycle {k}")
+            late = index[wrong[index]]
+            if len(late):
+                i = late[-1]
+                settled = time[i] - wave[i] * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
+            else:
+                settled = edges[k - 1]
+            lead = edges[k] - settled
+            smallest = lead if smallest is None else min(smallest, lead)
+    if smallest is None:
+        raise MarchError("no cycle to time the qualifiers in")
+    return smallest * 1e9
 
 
 # Supply sources of the core's rails in the harness, by energy group
@@ -438,7 +504,7 @@ def saved_name(name):
     return f"v({name})" if name in TOP_LEVEL else f"v(xmacro.{name})"
 
 
-FIRST_READ_VECTORS = ("vbn",)
+FIRST_READ_VECTORS = ("vbn", "rd_q", "bias_en")
 
 
 def load(path, extra=()):
@@ -490,6 +556,9 @@ def check(name, path):
         figures.update({f"e_{group}_pj": share for group, share in shares.items()})
     if name == "first_read":
         figures.update(first_read_figures(time, vectors, cycles, vdd, edges))
+        figures["t_access_idle_ns"] = idle_read_access_ns(time, vectors, cycles, vdd, edges)
+        figures["q_moves"] = q_moves(time, vectors, cycles, vdd, edges)
+        figures["qualifier_lead_ns"] = qualifier_lead_ns(time, vectors, cycles, vdd, edges)
     return figures
 
 

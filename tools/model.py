@@ -375,7 +375,8 @@ def nominal_offset(folder, header, netlist, vdd):
 # WHOLE-MACRO READ
 # The march's preset and stimulus, with three idle cycles for reset and a
 # priming read ahead of three timed reads, each the complement of the one
-# before.
+# before. The second follows an idle cycle, so its read qualifier rises in
+# the low phase ahead of it rather than staying high.
 # The clock starts high, so that the operating point holds sa_bias on and vbn
 # at its level, as the column bench does with its read latched from the
 # start. From the march's own start, with the bias off, vbn was still
@@ -388,7 +389,9 @@ def macro_program():
     cycles = [march.Cycle("idle") for _ in range(march.RESET_CYCLES)]
     preset = [march.checkerboard(row) for row in range(march.ROWS)]
     cycles.append(march.Cycle("read", 1, preset[1]))
-    cycles += [march.Cycle("read", row, preset[row], timed=True) for row in (0, 1, 2)]
+    cycles.append(march.Cycle("read", 0, preset[0], timed=True))
+    cycles.append(march.Cycle("idle"))
+    cycles += [march.Cycle("read", row, preset[row], timed=True) for row in (1, 2)]
     return cycles, preset
 
 
@@ -427,7 +430,7 @@ def read_macro(path, cycles, preset):
     expected = sum(march.BITS for cycle in cycles if cycle.timed)
     if errors or timed != expected:
         raise ModelError(f"the whole macro read {errors} wrong bits and timed {timed} of {expected}")
-    return t_access
+    return t_access, march.idle_read_access_ns(time, waves, cycles, vdd, edges)
 
 
 # PARAMETERS
@@ -570,9 +573,10 @@ def bench(macro=True):
         cycles, preset = macro_program()
         deck = macro_deck(stages["macro"], header, netlist, cycles, preset)
         run_ngspice(deck, stages["macro"] / "macro.raw")
-        t_transistor = read_macro(stages["macro"] / "macro.raw", cycles, preset)
+        t_transistor, t_idle = read_macro(stages["macro"] / "macro.raw", cycles, preset)
         figures.update({
             "t_access_transistor_ns": t_transistor,
+            "t_access_idle_transistor_ns": t_idle,
             "access_err_pct": 100 * abs(t_model - t_transistor) / t_transistor,
             "access_model_less_transistor_pct": 100 * (t_model - t_transistor) / t_transistor,
         })
