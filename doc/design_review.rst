@@ -332,3 +332,9 @@ README.
      - Documents name clk stopped low, ce low; ten cycles cover restarting a
        stopped clock, not a cold power-up.
      - standby_leakage row, with clk stopped low. No bench starts from 0 V.
+   * - C15
+     - moderate
+     - A read after an idle cycle raised rd_q through ce_l and a nor2b_1,
+       90 % only 0.22 ns before the edge at ss_cold.
+     - Read decoded at the pins, latched as one bit, buffered.
+     - macro_qualifier_settle row (first_read): 0.68 ns, ss_cold.

@@ -15,7 +15,9 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v65.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-export CORE_UTILIZATION = 30
+# At 30 % the die came out 71.0 um square, and the router left five met3
+# patches under the minimum area (m3.6) beside the pins of its right edge.
+export CORE_UTILIZATION = 31
 export PLACE_DENSITY = 0.6
 
 # HAND-PLACED CELLS

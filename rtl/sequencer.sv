@@ -14,8 +14,10 @@ module sequencer (
   output logic [15:0] d_l
 );
 
-  localparam int WIDTH = 22;
+  localparam int WIDTH = 23;
 
+  logic             read;
+  logic             read_l;
   logic             ce_l;
   logic             we_l;
   logic             write_n;
@@ -40,7 +42,14 @@ module sequencer (
       sync_rstn  <= sync_first;
     end
 
-  assign early = {ce, we, a, d};
+  // READ DECODE
+  // The read qualifier is decoded at the pins and latched as one bit, so
+  // that only a buffer follows the latch. Decoded behind the latches, a
+  // read after an idle cycle waited on ce_l and a nor2b_1 and settled at
+  // the clock edge at ss_cold.
+  (* keep *) sky130_fd_sc_hd__nor2b_2 read_gate (.A(we), .B_N(ce), .Y(read));
+
+  assign early = {read, ce, we, a, d};
 
   // INPUT DELAYS
   // A user's flop launches the next inputs from the same rising edge that
@@ -63,7 +72,7 @@ module sequencer (
     else if (!hold)
       latched = late;
 
-  assign {ce_l, we_l, a_l, d_l} = latched;
+  assign {read_l, ce_l, we_l, a_l, d_l} = latched;
 
   // ACCESS QUALIFIERS
   // Kit gates are placed by hand so that each is sized for its own load and
@@ -73,7 +82,7 @@ module sequencer (
   // and2.
   (* keep *) sky130_fd_sc_hd__nand2_4 write_gate   (.A(ce_l), .B(we_l), .Y(write_n));
   (* keep *) sky130_fd_sc_hd__inv_16  write_buffer (.A(write_n), .Y(wr_q));
-  (* keep *) sky130_fd_sc_hd__nor2b_1 read_gate    (.A(we_l), .B_N(ce_l), .Y(rd_q));
-  (* keep *) sky130_fd_sc_hd__nor2b_1 bias_gate    (.A(we_l), .B_N(ce_l), .Y(bias_en));
+  (* keep *) sky130_fd_sc_hd__buf_2   read_buffer  (.A(read_l), .X(rd_q));
+  (* keep *) sky130_fd_sc_hd__buf_2   bias_buffer  (.A(read_l), .X(bias_en));
 
 endmodule

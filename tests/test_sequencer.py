@@ -92,12 +92,14 @@ def test_synthesis_keeps_delay_gates(synthesized):
     log = (synthesized / "yosys.log").read_text()
     counts = dict((name, int(count)) for count, name in
                   re.findall(r"^\s+(\d+)\s+[\d.]+\s+(sky130_fd_sc_hd__\w+)$", log, re.M))
-    assert counts.get("sky130_fd_sc_hd__clkdlybuf4s18_1") == 88
+    assert counts.get("sky130_fd_sc_hd__clkdlybuf4s18_1") == 92
     assert "sky130_fd_sc_hd__dlygate4sd3_1" not in counts
-    assert counts.get("sky130_fd_sc_hd__dlrtn_1") == 22
+    assert counts.get("sky130_fd_sc_hd__dlrtn_1") == 23
     assert counts.get("sky130_fd_sc_hd__dfrtn_1") == 2
     assert counts.get("sky130_fd_sc_hd__nand2_4") == 1
     assert counts.get("sky130_fd_sc_hd__inv_16") == 1
+    assert counts.get("sky130_fd_sc_hd__nor2b_2") == 1
+    assert counts.get("sky130_fd_sc_hd__buf_2") == 2
 
 
 def kit_pins(cell):
@@ -146,6 +148,20 @@ def test_netlist(synthesized):
     assert inverter["Y"] == "wr_q"
     assert inverter["A"] == gate["Y"]
     assert sorted((gate["A"], gate["B"])) == ["ce_l", "we_l"]
+
+    # rd_q and bias_en each from a buf_2 behind the latch of the read
+    # decoded at the pins, four delay buffers behind the nor2b_2
+    buffers = connections("sky130_fd_sc_hd__buf_2")
+    assert sorted(buffer["X"] for buffer in buffers) == ["bias_en", "rd_q"]
+    [read_l] = {buffer["A"] for buffer in buffers}
+    [read_latch] = [dict(zip(pins, line.split()[1:-1])) for line in body
+                    if line.split()[-1] == "sky130_fd_sc_hd__dlrtn_1" and line.split()[1 + pins.index("Q")] == read_l]
+    node = read_latch["D"]
+    for _ in range(4):
+        node = driver[node]
+    [decode] = connections("sky130_fd_sc_hd__nor2b_2")
+    assert node == decode["Y"]
+    assert (decode["A"], decode["B_N"]) == ("we", "ce")
 
 
 def test_netlist_rejects_garbled_json(tmp_path):

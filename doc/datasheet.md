@@ -60,10 +60,10 @@ a sky130_fd_sc_hd buf_2 from a 100 ps edge.
 
 | parameter | value | note |
 |---|---|---|
-| input setup (ce, we, a, d) | 7.5 ns | the qualifiers at ss_cold set it (doc/sequencer.md) |
+| input setup (ce, we, a, d) | 7.5 ns | the qualifiers then settle 0.68 ns ahead of the edge at ss_cold and 0.69 ns at sf_cold in the whole macro (first_read) |
 | input hold | 0 ns | inputs may change at the rising edge; at least 0.39 ns of margin, ff_hot (input_timing) |
-| read access time, clk to q | 8 ns max | 5.20 ns at sf_cold, 1.93 ns at tt (march, extracted column) |
-| q held | until the next read | writes and idle cycles leave q unchanged |
+| read access time, clk to q | 8 ns max | 5.20 ns at sf_cold, 1.93 ns at tt (march, extracted column); 5.41 ns at sf_cold for a read after an idle cycle (first_read) |
+| q held | until the next read | writes and idle cycles leave q unchanged: no bit of q moves by more than 10 % of vdd through a write after a read or through idle cycles (first_read, every corner) |
 
 A read is latched on the rising edge and its word appears on q within the
 access time. A write is latched on the same edge and stored while clk is
@@ -74,7 +74,7 @@ The sequencer's OpenROAD flow times its inputs as launched by such a flop
 and meets setup and hold at the kit's slow and fast Liberty corners. The
 7.5 ns setup comes from the transistor benches at 1.2 V and 0 C. With
 inputs arriving 7.5 ns ahead of the edge, the slow Liberty corner (1.28 V,
--40 C, below the operating range) misses setup by 2.79 ns (doc/flow.md).
+-40 C, below the operating range) misses setup by 2.08 ns (doc/flow.md).
 
 q is unknown from power-up until the first read. When the clock restarts
 after a stop, the macro needs ten clock cycles (reset or idle) before its

@@ -637,6 +637,33 @@ pending it is now caught by sa_source_margin, which it fails at ss_cold
 and fs_hot (-118 mV against 50 mV, in a patched copy with `signoff sim
 signoff/sram.toml sa_op --corner C` at each corner).
 
+## Read qualifier settled at the edge after an idle cycle
+
+rd_q and bias_en were decoded from the latched ce and we, each by a
+nor2b_1. In a read that follows an idle cycle rd_q can only rise once ce_l
+does. At ss_cold, with every input valid 7.5 ns ahead of the edge, the
+delay buffers passed ce 3.2 ns after its pin, the latch, which drove the
+nand2_4 and both nor2b_1, took another 2.1 ns, and the nor2b_1, which pulls
+up through two series high-Vth pfets, 1.4 ns more. rd_q reached 90 % only
+0.22 ns ahead of the edge in the whole macro, and 0.02 ns after it with clk
+through a kit clkbuf_4 and each q loaded by 10 fF and a buf_2 input. The
+access time did not show it (5.22 and 5.24 ns after idle cycles against
+5.13 ns after a read, first_read at ss_cold), because rd_q was already above
+control_driver's inverter threshold at the edge, and no row timed the
+qualifiers in the whole macro. input_timing's six qualifier changes leave
+out a read after an idle cycle.
+
+The read is now decoded at the pins by a nor2b_2 and latched as a 23rd bit
+behind its own four delay buffers, and rd_q and bias_en are that latch's
+output, each through a buf_2. In the whole macro rd_q now leads by 1.54 ns
+after an idle cycle at ss_cold and 1.61 ns at sf_cold (0.22 and 0.36 ns
+before), and by at least 1.31 and 1.38 ns in any cycle. The least lead of all is
+wr_q's in a write after a read: 0.68 and 0.69 ns (first_read, 2026-12-27,
+the macro_qualifier_settle row). Decoding the write at the pins as well,
+with an and2_2, and driving wr_q from a buf_16 cost wr_q 0.38 ns at ss_cold
+in a deck of the sequencer and control_driver with input_timing's loads, so
+we kept the nand2_4 and inv_16 behind the latched ce and we.
+
 ## Sign-off run time
 
 The clean-clone CI run of 2026-12-26 took 75 minutes. A whole-macro run

@@ -42,25 +42,28 @@ flow's layout has no LVS.
 sky130_fd_sc_hd ss_n40C_1v28 Liberty and FAST_LIB_FILES ff_100C_1v65, and a
 HOLD_SLACK_MARGIN of 0.1 ns. Synthesis keeps the platform's typical Liberty.
 
-- Floorplan: 30 % core utilization and aspect ratio 1, which gives a die
-  69.4 um square with 4354 um2 of core. The platform's power grid, tap
-  cells and a placement density of 0.6 are used as they are.
-- Hand-placed cells: `flow/keep.tcl` (PRE_FLOORPLAN_TCL) marks the 88
-  delay buffers and the four qualifier gates dont_touch and fails unless it
-  finds all 92. Without it the timing-driven global placement removed all
-  88 delay buffers, and hold repair then put 22 dlygate4sd3_1 in their
-  place, the cell that doc/sequencer.md explains the sequencer no longer
-  uses.
+- Floorplan: 31 % core utilization and aspect ratio 1, which gives a die
+  69.9 um square with 4384 um2 of core. The platform's power grid, tap
+  cells and a placement density of 0.6 are used as they are. At 30 % the
+  die came out 71.0 um square, and the router left five met3 patches under
+  the minimum area (m3.6) beside the pins of its right edge.
+- Hand-placed cells: `flow/keep.tcl` (PRE_FLOORPLAN_TCL) marks the 92
+  delay buffers and the five qualifier gates dont_touch and fails unless it
+  finds all 97. Without it the timing-driven global placement removed all
+  88 delay buffers of an earlier sequencer, and hold repair then put 22
+  dlygate4sd3_1 in their place, the cell that doc/sequencer.md explains the
+  sequencer no longer uses.
 - Ports: DONT_BUFFER_PORTS = 1. The stock port buffering put a
-  clkdlybuf4s50_1 on each of 23 inputs and 23 outputs, ahead of the delay
+  clkdlybuf4s50_1 on each of the inputs and outputs, ahead of the delay
   chains and behind the qualifier drivers.
 - Clock tree: CTS_ARGS builds a tree on clk only. In the macro, hold runs
-  straight from control_driver to the 22 latch gates, and a tree on it
+  straight from control_driver to the 23 latch gates, and a tree on it
   delays the latches' closing edge.
 
-Synthesis keeps every kit cell of the RTL: 88 clkdlybuf4s18_1, 22
-dlrtn_1, 2 dfrtn_1, nand2_4, inv_16 and 2 nor2b_1, as `rtl/sequencer.tcl`
-gives, and a conb_1 that ties the first synchronizer stage's D high.
+Synthesis keeps every kit cell of the RTL: 92 clkdlybuf4s18_1, 23
+dlrtn_1, 2 dfrtn_1, nor2b_2, 2 buf_2, nand2_4 and inv_16, as
+`rtl/sequencer.tcl` gives, and a conb_1 that ties the first synchronizer
+stage's D high.
 `flow/keep.tcl` counts these cells and stops the flow on any difference.
 
 ## Constraints
@@ -102,53 +105,54 @@ so the SDC gives the two halves separately.
 
 ## Results
 
-Run of 2026-12-26, `signoff sim signoff/sram.toml flow`, every row met:
+Run of 2026-12-27, `signoff sim signoff/sram.toml flow`, every row met:
 
 | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|
-| slow, ss_n40C_1v28 | 0.708 | 1.652 |
-| fast, ff_100C_1v65 | 5.631 | 0.231 |
+| slow, ss_n40C_1v28 | 1.370 | 1.609 |
+| fast, ff_100C_1v65 | 5.667 | 0.224 |
 
 | figure | value |
 |---|---|
-| setup_slack_ns | 0.708 |
-| hold_slack_ns | 0.231 |
+| setup_slack_ns | 1.370 |
+| hold_slack_ns | 0.224 |
 | violations | 0 (router 0, antenna nets 0, flow's deck 0, kit's deck 0) |
 
-The worst setup path is bias_en at the slow corner: hold falls 3.37 ns
-after clk, the latch takes 3.58 ns from GATE_N to Q, bias_gate 1.16 ns and
-the buffer the flow added 0.88 ns. The worst hold is the second
+The worst setup path is wr_q at the slow corner: hold falls 3.37 ns after
+clk, the we latch takes 3.45 ns from GATE_N to Q, write_gate 0.56 ns and
+write_buffer 0.94 ns into 150 fF. rd_q keeps 2.36 ns, with the read latch
+(3.17 ns) and read_buffer (0.80 ns). The worst hold is the second
 synchronizer stage at the fast corner. The latches' own hold check, which
 the delay chains set, keeps 0.48 ns at the fast corner, close to the
-0.40 ns that input_timing gives on transistors at ff_hot
+0.39 ns that input_timing gives on transistors at ff_hot
 (doc/sequencer.md).
 
-The whole bench took 74 s of wall time, with the flow on two cores; the
-flow's stages took 34 s of it by the flow's own log.
+With hold's fall taken from sf_cold at 1.2 V (4.46 ns, the slowest of the
+locked corners, `signoff sim signoff/sram.toml hold_edges --corner sf_cold`
+on 2026-12-26) instead of at the slow Liberty's own supply and temperature,
+the slow corner still meets setup, by 0.28 ns (OpenSTA with
+`flow/sta.tcl` on the routed netlist above, with that latency).
+
+The whole bench took 97 s of wall time, with the flow on two cores, beside
+three whole-macro runs.
 
 ## What the flow changes
 
 The delay chains and the latches come out of the flow as synthesized. The
 flow adds cells that the macro's netlist does not have:
 
-- a buf_4 behind read_gate and one behind bias_gate (rd_q and bias_en),
-  added by the timing-driven global placement
-- a buf_4 on sync_rstn, which reaches 22 latch resets
+- a buf_4 on sync_rstn, which reaches 23 latch resets
 - three clkbuf_16 in the clk tree, for the two synchronizer stages
 
 ## Open problems
 
 - The pins' published setup of 7.5 ns (doc/sequencer.md) comes from the
   transistor benches at 1.2 V and 0 C. With the inputs changed to arrive
-  7.5 ns before the edge, the slow Liberty corner misses setup by 2.79 ns
-  (OpenSTA with `flow/sta.tcl` on the routed netlist above, input delay
-  12.5 ns). The four delay buffers take 4.8 ns and the latch 3.1 ns there.
+  7.5 ns before the edge, the slow Liberty corner misses setup by 2.08 ns
+  on wr_q (OpenSTA with `flow/sta.tcl` on the routed netlist above, input
+  delay 12.5 ns). The four delay buffers take 4.8 ns and the latch 3.0 ns
+  there.
   That corner is at -40 C, below the specification's range, and no kit
   Liberty lies at 1.2 V or 0 C.
-- With hold's fall taken from sf_cold at 1.2 V (4.46 ns, the slowest of
-  the locked corners, `signoff sim signoff/sram.toml hold_edges --corner
-  sf_cold` on 2026-12-26) instead of at the slow Liberty's own supply and
-  temperature, the slow corner misses setup by 0.38 ns (the same OpenSTA
-  run with that latency).
 - The flow's SPEF comes from OpenRCX with the platform's one rule set,
   used for both corners.

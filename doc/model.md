@@ -62,10 +62,13 @@ gives it, it runs the column read, the capacitance deck and the nominal
 offset through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes
 `model.params`, and runs the model in Icarus with benches/model_tb.sv. The
 testbench writes four words and reads them back, each read the complement of
-the one before, and takes the worst time from the clock edge to the last bit
-of q. The bench then makes a short transistor read of the whole macro: the
-march's preset, three idle cycles, a priming read and three timed reads with
-the march's step guard, timed as the march times its reads. The clock
+the one before and the second after an idle cycle, and takes the worst time
+from the clock edge to the last bit of q. The bench then makes a short
+transistor read of the whole macro: the march's preset, three idle cycles, a
+priming read, a timed read, an idle cycle and two more timed reads, with the
+march's step guard, timed as the march times its reads. The read after the
+idle cycle is the one whose read qualifier rises from the latched read
+rather than staying high. The clock
 starts high, so that the operating point holds the bias on, as in the column
 bench. The macro's wake-up is the first_read bench's.
 
@@ -73,6 +76,7 @@ bench. The macro's wake-up is the first_read bench's.
 |---|---|
 | t_access_ns | the model's access time |
 | t_access_transistor_ns | the whole macro's, in the same bench |
+| t_access_idle_transistor_ns | the whole macro's read after the idle cycle alone |
 | access_err_pct | their difference over the transistors' figure, unsigned (row model_access, at most 10 %) |
 | access_model_less_transistor_pct | the same, signed |
 | split_mv | the model's split (row model_split, at least 90 mV, read from model_blocks) |
@@ -113,6 +117,11 @@ signoff/sram.toml model --corner C`, commit d03604b, 2026-12-27), vos is
 1.887 ns against 1.922 ns (-1.8 %) at tt and 5.022 ns against 5.226 ns
 (-3.9 %) at sf_cold. The other corners have not been rerun. logic's
 typical parameters (model/typical.params) come from that run at tt.
+
+With a read after an idle cycle in both the testbench and the macro read
+(`signoff sim signoff/sram.toml model --corner C`, 2026-12-27), that read
+was the slowest of the macro's three at ss_cold (5.114 ns) and sf_cold
+(5.300 ns). The model gives 4.989 ns (-2.4 %) and 5.022 ns (-5.2 %).
 
 Times are in ns. The model lies within about 2.5 % of the column read that
 it was built from. The rest of the error is the column bench itself, which

@@ -13,23 +13,25 @@ them through one hand-written gate per enable.
 
 ## Operation
 
-- Each of the 22 inputs (ce, we, a, d) passes four delay buffers
-  (clkdlybuf4s18_1) and then a latch (dlrtn_1). The latches are transparent
-  while `hold` is low.
+- A nor2b_2 decodes a read (ce and not we) at the pins. The read and each
+  of the 22 inputs (ce, we, a, d), 23 bits in all, pass four delay buffers
+  (clkdlybuf4s18_1) and then a latch (dlrtn_1). The latches are
+  transparent while `hold` is low.
 - `hold` comes from control_driver. It rises with clk and falls after clk
   falls, stretched past the slowest enable-to-wordline-off delay, so the
   latched word stays in place until every wordline is off.
 - The delay buffers keep a change launched at the rising edge away from the
   latches until `hold` has closed them. A user's flop clocked by clk can
   therefore launch the next inputs from the same edge.
-- rd_q (ce and not we), wr_q (ce and we) and bias_en (the same function as
-  rd_q, from its own gate) are decoded from the latched ce and we. rd_q
-  drives control_driver and bias_en drives sa_bias, each from a nor2b_1.
-  wr_q drives the gates of 16 write drivers and control_driver, about
-  150 fF with its wire, through a nand2_4 and an inv_16.
-- The qualifiers only change after `hold` falls, which is about 4.5 ns after
+- rd_q and bias_en are the latched read, each through its own buf_2. rd_q
+  drives control_driver and bias_en drives sa_bias. wr_q (ce and we) is
+  decoded from the latched ce and we and drives the gates of 16 write
+  drivers and control_driver, about 150 fF with its wire, through a nand2_4
+  and an inv_16.
+- The qualifiers only change after `hold` falls, which is about 4 ns after
   clk falls at the slow corners, and must settle before the next rising
-  edge. This is why wr_q has its own two-stage driver.
+  edge. This is why the read is decoded ahead of its latch, so that only a
+  buffer follows it, and why wr_q has its own two-stage driver.
 
 The delay buffers must track the path from clk to `hold`, which is made of
 standard-Vth devices in control_driver. Every pfet in the kit's cells is
@@ -102,27 +104,26 @@ with a 100 ps edge.
   edge, wordlines, sweep limits, qualifier changes).
 - wr_q carries an estimated 20 fF wire, scaled by cwire.
 
-The runs below were made on 2026-12-25 with
-`signoff sim signoff/sram.toml input_timing --corner CORNER --out build/signoff/input_timing_CORNER`.
-No check of any run failed (reset_errors, hold_errors and failures are 0).
-Wall times are for two runs side by side on one machine, except fs_hot,
-which ran alone.
+The runs below were made on 2026-12-27 with
+`signoff sim -j 2 signoff/sram.toml input_timing`, two corners side by
+side beside two whole-macro runs. No check of any run failed
+(reset_errors, hold_errors and failures are 0).
 
 | corner | hold_margin_ns | setup_ns | settle_ns | qualifier_lead_ns | arrival_ns | hold_glitch_mv | wordline_mv | wall time (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.650 | 0.751 | 1.153 | 7.77 | 0.475 | 0.8 | 2.2 | 57 |
-| ss_cold | 2.820 | 3.038 | 5.146 | 1.56 | 2.150 | 1.7 | 0.7 | 58 |
-| ff_hot | 0.399 | 0.476 | 0.850 | 8.32 | 0.326 | 0.9 | 1.3 | 74 |
-| sf_cold | 2.538 | 3.718 | 5.118 | 1.38 | 1.791 | 1.9 | 0.9 | 75 |
-| fs_hot | 1.001 | 1.085 | 2.255 | 5.99 | 0.964 | 0.6 | 1.0 | 59 |
+| tt | 0.674 | 0.678 | 1.077 | 7.75 | 0.448 | 0.8 | 0.5 | 130 |
+| ss_cold | 2.717 | 3.326 | 5.219 | 1.91 | 1.880 | 0.5 | 0.8 | 117 |
+| ff_hot | 0.393 | 0.418 | 0.769 | 8.42 | 0.308 | 0.8 | 1.0 | 140 |
+| sf_cold | 2.640 | 3.817 | 5.217 | 1.86 | 1.686 | 1.4 | 0.8 | 144 |
+| fs_hot | 1.022 | 1.106 | 2.282 | 6.07 | 0.994 | 0.6 | 1.1 | 121 |
 
 From these runs the timing at the ports, relative to the 50 % rise of clk,
 is:
 
 | parameter | value | set by |
 |---|---|---|
-| hold | 0 ns, inputs may change at the rising edge | ff_hot, 0.40 ns of margin |
-| setup | 7.5 ns | qualifiers at ss_cold, from the march |
+| hold | 0 ns, inputs may change at the rising edge | ff_hot, 0.39 ns of margin |
+| setup | 7.5 ns | qualifiers at ss_cold and sf_cold, from the whole macro |
 
 The input_hold row holds hold_margin_ns to at least 0.3 ns at every corner.
 The bench prints hold_margin_ns only when every other check of the run has
@@ -132,17 +133,27 @@ row. The qualifier_settle row holds qualifier_lead_ns to at least 0.3 ns, and th
 launch_failures row holds failures to 0, at every corner.
 
 settle_ns covers the latched address and data only. The qualifiers follow
-the latched ce and we through two more gates, so they settle later. With
-every input valid from 5.2 ns before the edge, the march at ss_cold (phase 0,
-`signoff sim signoff/sram.toml march --corner ss_cold --at phase=0`,
-2026-12-25) saw wr_q cross 1.35 ns after the edge of the first write and
-0.33 ns after the edge of the first read, and its release margin was
--11.6 ns. The setup at the pins is therefore 7.5 ns. The march and the
-address test drive every input at these limits, valid from 7.5 ns before the
-rising edge and changed at the edge itself (tools/march.py), and the
-release_margin row fails any latched input or qualifier that still moves
-after the edge. With the 7.5 ns lead the same march gave a release margin of
-3.45 ns.
+their latches through one or two more gates, so they settle later, and
+input_timing's six qualifier changes leave out a read that follows an idle
+cycle. The first_read bench therefore times the qualifiers in the whole
+macro, with every input valid from 7.5 ns before the rising edge and
+changed at the edge itself (tools/march.py), through idle, read and write
+cycles in turn. qualifier_lead_ns there is the smallest lead of the 90 %
+settling of rd_q, bias_en or wr_q ahead of the edge that uses it, and the
+macro_qualifier_settle row holds it to at least 0.3 ns at every corner.
+`signoff sim signoff/sram.toml first_read --corner C` on 2026-12-27 gave:
+
+| corner | rd_q | bias_en | wr_q | qualifier_lead_ns |
+|---|---|---|---|---|
+| ss_cold | 1.31 | 1.57 | 0.68 | 0.68 |
+| sf_cold | 1.38 | 1.65 | 0.69 | 0.69 |
+
+The least lead of each qualifier is in ns. rd_q's is that of a read after
+a write; after an idle cycle rd_q leads by 1.54 ns at ss_cold and 1.61 ns at
+sf_cold. wr_q's is that of a write after a read. The setup at the pins is
+therefore 7.5 ns. The march and the address test drive every input
+at the same limits, and the release_margin row fails any latched input or
+wr_q that still moves after the wordline of its access has fallen.
 
 ## Logic bench
 
@@ -219,4 +230,4 @@ instead, the latched word moved 368 times in one run.
   cycles and several times the run time.
 - The slow corners still spend most of the setup in kit cells. At sf_cold
   the four delay buffers and the latch's own D-to-Q delay, both limited by
-  high-Vth pfets, make up the 5.1 ns settle_ns.
+  high-Vth pfets, make up the 5.2 ns settle_ns.
