@@ -21,7 +21,7 @@ Each figure below says where it comes from:
   OpenROAD flow.
 
 Unless a figure names another run, it comes from the CI run of `.ci/run`
-on a clean clone of commit 073ed92 (2026-12-27), with the drawn column's
+on a clean clone of commit 63fd8f7 (2026-12-27), with the drawn column's
 shielded input tracks and the offset bench's floating bitlines.
 
 ## Pins
@@ -62,7 +62,7 @@ a sky130_fd_sc_hd buf_2 from a 100 ps edge.
 |---|---|---|
 | input setup (ce, we, a, d) | 7.5 ns | the qualifiers then settle 0.68 ns ahead of the edge at ss_cold and 0.69 ns at sf_cold in the whole macro (first_read) |
 | input hold | 0 ns | inputs may change at the rising edge; at least 0.39 ns of margin, ff_hot (input_timing) |
-| read access time, clk to q | 8 ns max | 5.20 ns at sf_cold, 1.93 ns at tt (march, extracted column); 5.41 ns at sf_cold for a read after an idle cycle (first_read) |
+| read access time, clk to q | 8 ns max | 5.21 ns at sf_cold, 1.92 ns at tt (march, extracted column); 5.41 ns at sf_cold for a read after an idle cycle (first_read) |
 | q held | until the next read | writes and idle cycles leave q unchanged: no bit of q moves by more than 10 % of vdd through a write after a read or through idle cycles (first_read, every corner) |
 
 A read is latched on the rising edge and its word appears on q within the
@@ -90,13 +90,13 @@ first access after reset gets a full high phase.
 
 | figure | limit | tt | worst | from |
 |---|---|---|---|---|
-| read access time | 8 ns | 1.93 ns | 5.20 ns, sf_cold | extracted column |
-| model access time against transistors | within 10 % | 1.8 % | 3.9 %, sf_cold | model |
+| read access time | 8 ns | 1.92 ns | 5.21 ns, sf_cold | extracted column |
+| model access time against transistors | within 10 % | 2.4 % | 5.2 %, sf_cold | model |
 | read-bitline split at sae | at least 90 mV | 354 mV | 163 mV, fs_hot | extracted column |
 | sense-amplifier offset, 3 sigma of 40 samples | 30 mV | -13.2 and +22.4 mV | +24.1 mV, ff_hot | extracted column |
 | hold static noise margin at 1.2 V | at least 200 mV | 505 mV | 400 mV, sf_cold | schematic |
 | standby leakage per bit, clk stopped low, ce low | 10 nA at ff_hot | | 7.71 nA | extracted column |
-| read energy per word, sequencer excluded | 6 pJ at tt | 5.53 and 5.54 pJ | tt only | extracted column |
+| read energy per word, sequencer excluded | 6 pJ at tt | 5.53 and 5.55 pJ | tt only | extracted column |
 
 ![Read access time by corner](access_by_corner.png)
 
@@ -121,7 +121,7 @@ the bitcell must meet (doc/colperiph_layout.md).
 <!-- figure table: written by doc/plots.py -->
 
 Every row of signoff/sram.toml and signoff/column.toml as measured by the
-CI run of `.ci/run` on a clean clone of commit 073ed92 (2026-12-27, 113
+CI run of `.ci/run` on a clean clone of commit 63fd8f7 (2026-12-27, 105
 minutes on 8 cores). Each cell gives the value at that corner, or the least
 and greatest where the row has several (phases, supplies, mismatch samples,
 or the two ends of a 3-sigma spread). A stretch row gates nothing.
@@ -130,22 +130,22 @@ or the two ends of a 3-sigma spread). A stretch row gates nothing.
 |---|---|---|---|---|---|---|---|---|
 | function_tt | at most 0 | bits | 0 |  |  |  |  | extracted column |
 | function | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column |
-| access_time | at most 8 | ns | 1.92 to 1.93 | 5.06 | 1.35 to 1.36 | 5.2 | 3.26 to 3.27 | extracted column |
+| access_time | at most 8 | ns | 1.92 | 5.05 to 5.06 | 1.35 | 5.21 | 3.26 | extracted column |
 | sa_offset | at least -30 and at most 30 | mV | -13.2 to 22.4 | -12.4 to 19.2 | -13.1 to 24.1 | -12.5 to 19.1 | -12.4 to 20.9 | extracted column |
 | bl_split | at least 90 | mV | 354 | 326 | 369 | 479 | 163 | extracted column |
 | hold_snm | at least 200 | mV | 505 | 534 | 487 | 400 | 512 | schematic |
 | standby_leakage | at most 10 | nA |  |  | 7.71 |  |  | extracted column |
-| read_energy | at most 6 | pJ | 5.53 to 5.54 |  |  |  |  | extracted column |
-| model_access | at most 10 | % | 1.79 | 1.29 | 0.612 | 3.9 | 0.258 | model |
+| read_energy | at most 6 | pJ | 5.53 to 5.55 |  |  |  |  | extracted column |
+| model_access | at most 10 | % | 2.39 | 2.44 | 1.24 | 5.24 | 0.817 | model |
 | logic_bench | at most 0 | checks | 0 |  |  |  |  | logic |
 | logic_reset | at most 0 | outputs | 0 |  |  |  |  | logic |
-| flow_setup | at least 0 | ns | 0.708 |  |  |  |  | flow |
-| flow_hold | at least 0 | ns | 0.231 |  |  |  |  | flow |
+| flow_setup | at least 0 | ns | 1.37 |  |  |  |  | flow |
+| flow_hold | at least 0 | ns | 0.224 |  |  |  |  | flow |
 | flow_drc | at most 0 | violations | 0 |  |  |  |  | flow |
 | sa_offset_stretch (stretch) | at least -20 and at most 20 | mV | -13.2 to 22.4 | -12.4 to 19.2 | -13.1 to 24.1 | -12.5 to 19.1 | -12.4 to 20.9 | extracted column |
 | low_vdd_rw (stretch) | at most 0 | bits | 0 |  |  |  |  | extracted column |
 | input_hold | at least 0.3 | ns | 0.674 | 2.72 | 0.393 | 2.64 | 1.02 | schematic |
-| qualifier_settle | at least 0.3 | ns | 7.69 | 1.81 | 8.4 | 1.58 | 6.01 | schematic |
+| qualifier_settle | at least 0.3 | ns | 7.75 | 1.91 | 8.42 | 1.86 | 6.07 | schematic |
 | launch_failures | at most 0 | checks | 0 | 0 | 0 | 0 | 0 | schematic |
 | clock_to_enable | at most 0.9 | ns | 0.225 | 0.8 | 0.16 | 0.707 | 0.412 | extracted column |
 | read_enable_once | at least 1 and at most 1 | rises | 1 | 1 | 1 | 1 | 1 | extracted column |
@@ -153,9 +153,9 @@ or the two ends of a 3-sigma spread). A stretch row gates nothing.
 | sae_fall_margin | at least 0.2 | ns | 1.28 | 5.58 | 0.973 | 5.58 | 2.8 | extracted column |
 | bl_decision | at least 90 | mV | 361 | 334 | 375 | 490 | 167 | extracted column |
 | march_split | at least 90 | mV | 374 to 375 | 347 | 395 | 539 | 164 | extracted column |
-| access_budget | at most 6.5 | ns |  | 5.06 |  | 5.2 |  | extracted column |
-| wordline_glitch | at most 100 | mV | 7.56 to 8.19 | 3.15 to 3.3 | 9.52 to 11.4 | 4.35 | 5.7 to 7.1 | extracted column |
-| release_margin | at least 0.3 | ns | 0.922 | 3.63 | 0.646 | 3.92 | 1.76 | extracted column |
+| access_budget | at most 6.5 | ns |  | 5.05 to 5.06 |  | 5.21 |  | extracted column |
+| wordline_glitch | at most 100 | mV | 7.56 to 7.82 | 3.15 to 3.57 | 9.52 to 11.6 | 4.35 | 5.7 to 7.29 | extracted column |
+| release_margin | at least 0.3 | ns | 0.926 | 3.64 | 0.649 | 3.84 to 3.92 | 1.77 | extracted column |
 | timed_bits | at least 256 and at most 256 | bits | 256 | 256 | 256 | 256 | 256 | extracted column |
 | address_tt | at most 0 | bits | 0 |  |  |  |  | extracted column |
 | sa_source_margin | at least 50 | mV | 245 | 53 | 285 | 121 | 60.8 | schematic |
@@ -163,7 +163,10 @@ or the two ends of a 3-sigma spread). A stretch row gates nothing.
 | acm_source_agreement | at least -20 and at most 20 | mV | 7.38 | 5.98 | -2.19 | 7.71 | -3.72 | schematic |
 | acm_drain_agreement | at least -20 and at most 20 | mV | -4.92 | -6.1 | -2.12 | -5.89 | -3.16 | schematic |
 | first_read_errors | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column |
-| first_read_bias | at least -10 and at most 10 | mV | -1.66 | -3.25 | -2.1 | -2.29 | -0.533 | extracted column |
+| idle_read_access | at most 8 | ns | 1.97 | 5.21 | 1.38 | 5.41 | 3.4 | extracted column |
+| q_steady | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column |
+| macro_qualifier_settle | at least 0.3 | ns | 5.74 | 0.684 | 6.27 | 0.692 | 4.37 | extracted column |
+| first_read_bias | at least -10 and at most 10 | mV | -1.72 | -2.17 | 2.72 | -1.5 | 0.526 | extracted column |
 | bias_step | at most 20 | mV | 13.4 | 7.39 | 17 | 8.84 | 8.13 | extracted column |
 | sa_inversion | at least 6 and at most 25 |  | 20.4 | 11.2 | 25.1 | 8.14 | 11.2 | schematic |
 | model_split | at least 90 | mV | 365 | 344 | 366 | 498 | 174 | model |

@@ -762,6 +762,12 @@ its device evaluations, not its time points, set its length (a coarser
 guard and a looser reltol each cut the Newton iterations of a march phase
 at ss_cold by 12 to 13 % but its analysis time by only 1 to 3 %).
 
+The clean-clone CI run of 63fd8f7 (2026-12-27, the same machine), with
+three more cycles in first_read and one more in the model's macro read,
+took 6,304 s: the macro's rows 5,425 s, its planted faults 797 s. The
+march's deck did not change, and we have not measured why the run was
+shorter than that of 073ed92.
+
 We tried two ways to make the march itself cheaper, at ss_cold, phase 0,
 with ngspice alone on the signoff deck:
 

@@ -113,15 +113,22 @@ These rows were made on the column drawn before its input tracks were
 shielded, with the offset bench then holding the bitlines through 5 kOhm.
 On the shielded drawing, with floating bitlines (`signoff sim
 signoff/sram.toml model --corner C`, commit d03604b, 2026-12-27), vos is
-9.10 mV at tt and 2.70 mV at sf_cold, and the model's access time is
-1.887 ns against 1.922 ns (-1.8 %) at tt and 5.022 ns against 5.226 ns
-(-3.9 %) at sf_cold. The other corners have not been rerun. logic's
-typical parameters (model/typical.params) come from that run at tt.
+9.10 mV at tt and 2.70 mV at sf_cold. logic's typical parameters
+(model/typical.params) come from that run at tt.
 
-With a read after an idle cycle in both the testbench and the macro read
-(`signoff sim signoff/sram.toml model --corner C`, 2026-12-27), that read
-was the slowest of the macro's three at ss_cold (5.114 ns) and sf_cold
-(5.300 ns). The model gives 4.989 ns (-2.4 %) and 5.022 ns (-5.2 %).
+With a read after an idle cycle in both the testbench and the macro read,
+the CI run of commit 63fd8f7 (2026-12-27) gave these access times:
+
+| corner | model t_access | transistor t_access | error |
+|---|---|---|---|
+| tt | 1.887 | 1.933 | -2.4 % |
+| ss_cold | 4.989 | 5.114 | -2.4 % |
+| ff_hot | 1.344 | 1.361 | -1.2 % |
+| sf_cold | 5.022 | 5.300 | -5.2 % |
+| fs_hot | 3.253 | 3.280 | -0.8 % |
+
+The read after the idle cycle was the slowest of the macro's three at
+every corner.
 
 Times are in ns. The model lies within about 2.5 % of the column read that
 it was built from. The rest of the error is the column bench itself, which
