@@ -13,7 +13,7 @@ vclk_source clk_source 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
 xclk_buffer clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 
 * SEQUENCER AND CONTROL
-* Idle inputs: hold's load is the 22 latch gates whatever is latched.
+* Idle inputs: hold's load is the 23 latch gates whatever is latched.
 xseq clk vddl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hold
 + rd_q wr_q bias_en a_l0 a_l1 a_l2 a_l3 d_l0 d_l1 d_l2 d_l3 d_l4 d_l5 d_l6 d_l7 d_l8 d_l9
 + d_l10 d_l11 d_l12 d_l13 d_l14 d_l15 vddl 0 sequencer

@@ -88,10 +88,14 @@ control_driver at the supply and temperature of each Liberty:
 
 | point | command | hold_rise_ns | hold_fall_ns | hold_rise_slew_ns | hold_fall_slew_ns |
 |---|---|---|---|---|---|
-| ss, 1.28 V, -40 C | `signoff sim signoff/sram.toml hold_edges --corner ss_cold --at vdd=1.28 --at temp=-40` | 0.717 | 3.362 | 0.362 | 0.136 |
-| ff, 1.65 V, 100 C | `signoff sim signoff/sram.toml hold_edges --corner ff_hot --at vdd=1.65 --at temp=100` | 0.175 | 0.843 | 0.129 | 0.083 |
+| ss, 1.28 V, -40 C | `signoff sim signoff/sram.toml hold_edges --corner ss_cold --at vdd=1.28 --at temp=-40` | 0.724 | 3.365 | 0.373 | 0.139 |
+| ff, 1.65 V, 100 C | `signoff sim signoff/sram.toml hold_edges --corner ff_hot --at vdd=1.65 --at temp=100` | 0.177 | 0.845 | 0.133 | 0.085 |
 
-Both runs were made on 2026-12-26, with the named corner's wire loads. One
+Both runs were made on 2026-12-27, with the named corner's wire loads and
+the 23 latch gates of the sequencer that decodes the read at its pins. The
+SDC keeps the early fall of 0.84 ns measured with 22 latch gates, 5 ps
+earlier than this run's, which opens the latches earlier and so is the
+pessimistic side; every other edge rounds to the SDC's figure. One
 SDC serves both corners in the flow, and OpenSTA's latencies cannot differ
 by corner. The fall is therefore given as a range, which is pessimistic at
 both corners. The rise is the fast corner's, because a range would time the
