@@ -45,8 +45,8 @@ module sequencer (
   // READ DECODE
   // The read qualifier is decoded at the pins and latched as one bit, so
   // that only a buffer follows the latch. Decoded behind the latches, a
-  // read after an idle cycle waited on ce_l and a nor2b_1 and settled at
-  // the clock edge at ss_cold.
+  // read after an idle cycle waited on ce_l and a nor2b_1, and rd_q reached
+  // 90 % only 0.22 ns ahead of the clock edge at ss_cold.
   (* keep *) sky130_fd_sc_hd__nor2b_2 read_gate (.A(we), .B_N(ce), .Y(read));
 
   assign early = {read, ce, we, a, d};

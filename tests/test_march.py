@@ -397,3 +397,10 @@ def test_first_read_bias_is_against_the_last_read_after_a_read():
     figures = march.first_read_figures(time, vectors, cycles, VDD, edges)
     assert figures["vbn_settled_mv"] == pytest.approx(700, abs=0.1)
     assert figures["vbn_error_mv"] == pytest.approx(-2 * (len(levels) - 1), abs=0.1)
+
+
+def test_q_moves_needs_a_read():
+    cycles = [march.Cycle("idle") for _ in range(4)]
+    vectors, edges = run(cycles)
+    with pytest.raises(march.MarchError, match="no read"):
+        march.q_moves(vectors["time"], vectors, cycles, VDD, edges)
