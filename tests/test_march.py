@@ -324,7 +324,7 @@ def test_idle_read_access_takes_only_reads_after_an_idle_cycle():
     cycles, _ = march.first_read_program()
     after_idle = [k for k, c in enumerate(cycles) if c.timed and cycles[k - 1].op == "idle"]
     after_other = [k for k, c in enumerate(cycles) if c.timed and cycles[k - 1].op != "idle"]
-    assert len(after_idle) == 2 and len(after_other) == 2
+    assert len(after_idle) == 3 and len(after_other) == 17
     for idle, other in ((after_idle[0], after_other[1]), (after_idle[1], after_other[0])):
         vectors, edges = run(cycles, {(idle, 5): 6.5e-9, (other, 2): 7.5e-9})
         time = vectors["time"]
@@ -345,7 +345,7 @@ def test_q_moves_counts_bits_that_move_outside_reads():
     vectors, edges = run(cycles)
     time = vectors["time"]
     assert march.q_moves(time, vectors, cycles, VDD, edges) == 0
-    write = next(k for k, c in enumerate(cycles) if c.op == "write" and cycles[k - 1].op == "read" and c.address == 1)
+    write = next(k for k, c in enumerate(cycles) if c.op == "write" and cycles[k - 1].op == "read")
     # A pulse of 0.2 vdd on one bit in the write cycle, and of 0.05 vdd on another
     vectors["q3"] = vectors["q3"] + ramp(time, edges[write] + 2e-9, 0, 0.2 * VDD) - ramp(time, edges[write] + 4e-9, 0, 0.2 * VDD)
     vectors["q9"] = vectors["q9"] + ramp(time, edges[write] + 2e-9, 0, 0.05 * VDD)
@@ -396,7 +396,9 @@ def test_first_read_bias_is_against_the_last_read_after_a_read():
     vectors["sae"], vectors["vbn"] = sae, vbn
     figures = march.first_read_figures(time, vectors, cycles, VDD, edges)
     assert figures["vbn_settled_mv"] == pytest.approx(700, abs=0.1)
-    assert figures["vbn_error_mv"] == pytest.approx(-2 * (len(levels) - 1), abs=0.1)
+    # The largest error is that of the last read after a write or idle cycle.
+    last_first = max(i for i, k in enumerate(levels) if cycles[k - 1].op != "read")
+    assert figures["vbn_error_mv"] == pytest.approx(-2 * last_first, abs=0.1)
 
 
 def test_q_moves_needs_a_read():
@@ -404,3 +406,115 @@ def test_q_moves_needs_a_read():
     vectors, edges = run(cycles)
     with pytest.raises(march.MarchError, match="no read"):
         march.q_moves(vectors["time"], vectors, cycles, VDD, edges)
+
+
+def test_rows_start_with_their_own_words():
+    words = [march.own_word(r) for r in range(march.ROWS)]
+    assert words[0] == 0x00FF and words[9] == 0x9966 and words[13] == 0xDD22
+    assert len(set(words)) == march.ROWS
+    assert all(words[r] ^ words[15 - r] == 0xFFFF for r in range(march.ROWS))
+
+
+def test_first_read_reads_back_every_row_with_address_bits_flipped():
+    cycles, preset = march.first_read_program()
+    assert preset == [march.own_word(r) for r in range(march.ROWS)]
+    readback = cycles[-march.ROWS:]
+    assert sorted(c.address for c in readback) == list(range(march.ROWS))
+    assert all(c.op == "read" and c.timed for c in readback)
+    steps = [bin(a.address ^ b.address).count("1") for a, b in zip(readback, readback[1:])]
+    assert min(steps) >= 2
+    # Each read expects the last word written to its row, or the preset.
+    words = list(preset)
+    for cycle in cycles:
+        if cycle.op == "write":
+            words[cycle.address] = cycle.word
+        elif cycle.op == "read":
+            assert cycle.word == words[cycle.address]
+    assert words != preset
+    # A write after a write with every address bit flipped
+    assert any(c.op == "write" and p.op == "write" and c.address ^ p.address == 0xF
+               for p, c in zip(cycles, cycles[1:]))
+
+
+def test_after_read_access_takes_only_reads_after_a_read_of_another_row():
+    cycles = [march.Cycle("idle")] * 3 + [march.Cycle("read", 1, 0x00FF), march.Cycle("read", 1, 0xFF00, timed=True),
+                                          march.Cycle("write", 2, 0x00FF), march.Cycle("read", 2, 0x00FF, timed=True),
+                                          march.Cycle("read", 14, 0xFF00, timed=True)]
+    for moved, other in ((7, 4), (7, 6)):
+        vectors, edges = run(cycles, {(moved, 9): 6.5e-9, (other, 9): 7.5e-9})
+        time = vectors["time"]
+        assert march.after_read_access_ns(time, vectors, cycles, VDD, edges) == pytest.approx(6.5, abs=0.05)
+        _, worst, _ = march.read_figures(time, vectors, cycles, VDD, edges)
+        assert worst == pytest.approx(7.5, abs=0.05)
+    vectors, edges = run(cycles, {(4, 9): 7.5e-9, (7, 9): 6.5e-9})
+    assert march.after_read_access_ns(vectors["time"], vectors, cycles, VDD, edges) == pytest.approx(6.5, abs=0.05)
+
+
+def test_after_read_access_needs_a_read_of_another_row():
+    cycles = [march.Cycle("idle")] * 3 + [march.Cycle("read", 1, 0x00FF), march.Cycle("read", 1, 0xFF00, timed=True)]
+    vectors, edges = run(cycles)
+    with pytest.raises(march.MarchError, match="no timed read after a read of another row"):
+        march.after_read_access_ns(vectors["time"], vectors, cycles, VDD, edges)
+
+
+def test_after_read_access_fails_on_a_wrong_bit():
+    cycles = [march.Cycle("idle")] * 3 + [march.Cycle("read", 1, 0x00FF), march.Cycle("read", 14, 0xFF00, timed=True)]
+    vectors, edges = run(cycles)
+    vectors["q3"] = np.zeros_like(vectors["time"])
+    with pytest.raises(march.MarchError, match="2 wrong bits"):
+        march.after_read_access_ns(vectors["time"], vectors, cycles, VDD, edges)
+
+
+def word_waves(cycles, edges, time, settle=None):
+    """Ideal latched address and data: each takes its cycle's level a lead ahead of the edge, 1.5 ns by default."""
+    settle = settle or {}
+    waves = {}
+    for name in [f"a_l{i}" for i in range(4)] + [f"d_l{i}" for i in range(march.BITS)]:
+        wave = np.zeros_like(time)
+        level = 0.0
+        for k, cycle in enumerate(cycles):
+            value = cycle.address if name.startswith("a") else (cycle.word if cycle.op == "write" else 0)
+            target = VDD if value >> int(name[3:]) & 1 else 0.0
+            if target != level:
+                lead = settle.get((k, name), 1.5e-9)
+                wave += ramp(time, edges[k] - lead - 0.09e-9, 0, target - level)
+                level = target
+        waves[name] = wave
+    return waves
+
+
+def test_word_lead_is_the_smallest_and_goes_negative_when_late():
+    cycles, _ = march.first_read_program()
+    vectors, edges = run(cycles)
+    time = vectors["time"]
+    write = next(k for k, c in enumerate(cycles) if c.op == "write" and cycles[k - 1].op == "write")
+    read = next(k for k, c in enumerate(cycles) if c.timed and cycles[k - 1].op == "read" and c.address != cycles[k - 1].address)
+    changed_address = next(f"a_l{i}" for i in range(4) if (cycles[read].address ^ cycles[read - 1].address) >> i & 1)
+    changed_data = next(f"d_l{i}" for i in range(march.BITS) if (cycles[write].word ^ cycles[write - 1].word) >> i & 1)
+    for first, second in (((read, changed_address), (write, changed_data)), ((write, changed_data), (read, changed_address))):
+        vectors.update(word_waves(cycles, edges, time, {first: 0.4e-9, second: 0.8e-9}))
+        assert march.word_lead_ns(time, vectors, cycles, VDD, edges) == pytest.approx(0.4, abs=0.01)
+    vectors.update(word_waves(cycles, edges, time, {(read, changed_address): -0.6e-9}))
+    assert march.word_lead_ns(time, vectors, cycles, VDD, edges) == pytest.approx(-0.6, abs=0.01)
+
+
+def test_word_lead_leaves_out_data_of_reads_and_idle_cycles():
+    cycles, _ = march.first_read_program()
+    vectors, edges = run(cycles)
+    time = vectors["time"]
+    vectors.update(word_waves(cycles, edges, time))
+    read = next(k for k, c in enumerate(cycles) if c.timed)
+    vectors["d_l0"] = np.where((time > edges[read] - 1e-9) & (time < edges[read] + 1e-9), 0.5 * VDD, vectors["d_l0"])
+    assert march.word_lead_ns(time, vectors, cycles, VDD, edges) == pytest.approx(1.5, abs=0.01)
+
+
+def test_word_that_never_settles_fails():
+    cycles, _ = march.first_read_program()
+    vectors, edges = run(cycles)
+    time = vectors["time"]
+    vectors.update(word_waves(cycles, edges, time))
+    write = next(k for k, c in enumerate(cycles) if c.op == "write")
+    name = next(f"a_l{i}" for i in range(4) if cycles[write].address >> i & 1)
+    vectors[name] = np.where(time > edges[write] - 5e-9, 0.85 * VDD, vectors[name])
+    with pytest.raises(march.MarchError, match=f"{name} is not settled"):
+        march.word_lead_ns(time, vectors, cycles, VDD, edges)

@@ -373,7 +373,7 @@ def test_column_deck_follows_the_column_bench(tmp_path, netlist, node):
     assert f"v({node})" in text
     assert text.count("{vdd}", text.index("vclk_source"), text.index("\n", text.index("vclk_source"))) == 6
     assert f"tran 0.02n {model.COLUMN_STOP}" in text
-    assert f".include {model.ROOT / 'build/kit/bench_cells.spice'}" in text
+    assert f".include {tmp_path / 'bench_cells.spice'}" in text
 
 
 def test_column_deck_needs_its_sources(tmp_path):
@@ -404,6 +404,7 @@ def test_macro_program_complements_every_timed_read():
 
 def test_macro_deck_bounds_the_step_in_the_read_windows(tmp_path):
     cycles, preset = model.macro_program()
+    (tmp_path / "cells.spice").write_text(".subckt sky130_fd_sc_hd__dlrtn_1 D GATE_N RESET_B VGND VNB VPB VPWR Q\n.ends\n")
     deck = model.macro_deck(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", cycles, preset)
     text = deck.read_text()
     stimulus = (tmp_path / "stimulus.sp").read_text()
@@ -413,7 +414,29 @@ def test_macro_deck_bounds_the_step_in_the_read_windows(tmp_path):
     assert f"tran 10n {march_stop(cycles)}n 0 10n" in text
     for option in ("klu", "bypass=1", "method=gear"):
         assert f".option {option}" in text
-    assert "cells/array.sp" in text and ".include benches" not in text
+    assert f".include {tmp_path / 'array.sp'}" in text and ".include benches" not in text
+    # The latch comes from signoff's netlist only.
+    assert ".subckt sky130_fd_sc_hd__dlrtn_1" not in (tmp_path / "sequencer.spice").read_text()
+    assert ".subckt sky130_fd_sc_hd__clkdlybuf4s18_1" in (tmp_path / "sequencer.spice").read_text()
+
+
+def test_own_copy_drops_only_what_the_netlist_defines(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* signoff's\n.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX0 a b c d e f\n.ends\n")
+    source = tmp_path / "source" / "bench_cells.spice"
+    source.parent.mkdir()
+    source.write_text("* kit\n.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX1 p q r s t u\n.ends\n"
+                      ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX2 p q r s t u\n.ends\n")
+    copy = model.own_copy(source, netlist, tmp_path)
+    text = copy.read_text()
+    assert copy == tmp_path / "bench_cells.spice"
+    assert "sky130_fd_sc_hd__buf_2" not in text and "X1 " not in text
+    assert ".subckt sky130_fd_sc_hd__inv_1" in text and "X2 " in text
+    source.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX1 p q r s t u\n")
+    with pytest.raises(model.ModelError, match="no .ends"):
+        model.own_copy(source, netlist, tmp_path)
+    with pytest.raises(OSError):
+        model.own_copy(tmp_path / "missing.spice", netlist, tmp_path)
 
 
 def march_stop(cycles):

@@ -66,31 +66,53 @@ def onehot_program():
     return cycles, preset
 
 
-FIRST_READ_WORD = 0xA5A5
 WAKE_CYCLES = 5         # idle cycles after reset, ten clocked cycles before the first write
 
 
+def own_word(row):
+    """Each row's preset word: its number in both nibbles of the high byte, the complement below.
+
+    Rows r and 15 - r hold complementary words, and their addresses differ in
+    every bit.
+    """
+    high = row * 0x11
+    return high << 8 | (0xFF ^ high)
+
+
+# Read-back order of the first_read bench: each step flips two to four
+# address bits.
+READBACK_ORDER = (0, 15, 1, 14, 2, 13, 3, 12, 11, 4, 10, 5, 9, 6, 8, 7)
+
+
 def first_read_program():
-    """Wake-up cycles and two priming reads, then a read after a write and a read after idle cycles.
+    """Wake-up cycles and two priming reads, then reads and writes after each kind of cycle, then every row read back.
 
     The run starts from the standby operating point, where vbn has drifted
     on its capacitor, so the reset and wake-up cycles, with the clock running,
     are the wake-up that the macro needs after power-up or a stopped clock.
 
-    Row 0 is written with the complement of row 1, so every read complements
-    the one before and each is timed. The last timed read that follows a read
-    gives the settled vbn at sae against which the others are measured.
+    Every row starts with its own word, so that a write that reaches another
+    row shows in the read-back. Successive accesses flip several address bits
+    and the inputs are inverted outside their setup-to-hold window, so a
+    latched address that settles late selects a wrong row. The last timed read
+    that follows a read gives the settled vbn at sae against which the reads
+    after a write or idle cycles are measured.
     """
-    word = FIRST_READ_WORD
+    words = [own_word(r) for r in range(ROWS)]
+    preset = list(words)
     cycles = [Cycle("idle") for _ in range(RESET_CYCLES + WAKE_CYCLES)]
-    cycles += [Cycle("read", 1, word), Cycle("read", 1, word)]
-    cycles += [Cycle("write", 0, word ^ 0xFFFF), Cycle("read", 0, word ^ 0xFFFF, timed=True)]
+    cycles += [Cycle("read", 1, words[1]), Cycle("read", 1, words[1])]
+    # A write after a read, then a write after a write with every address
+    # bit flipped, then the first read after a write.
+    words[5], words[10] = 0xC3A5, 0xEDCB
+    cycles += [Cycle("write", 5, words[5]), Cycle("write", 10, words[10]), Cycle("read", 10, words[10], timed=True)]
     cycles += [Cycle("idle") for _ in range(IDLE_CYCLES)]
-    cycles += [Cycle("read", 1, word, timed=True), Cycle("read", 0, word ^ 0xFFFF, timed=True)]
-    # A write after a read, to a row that holds the complement of q, so that
+    cycles += [Cycle("read", 13, words[13], timed=True), Cycle("read", 11, words[11], timed=True)]
+    # A write after a read, to the row that holds the complement of q, so that
     # a read run by mistake in the write cycle flips every bit of q.
-    cycles += [Cycle("write", 1, word), Cycle("idle"), Cycle("read", 1, word, timed=True)]
-    return cycles, [word] * ROWS
+    cycles += [Cycle("write", 4, words[4]), Cycle("idle"), Cycle("read", 4, words[4], timed=True), Cycle("idle")]
+    cycles += [Cycle("read", r, words[r], timed=True) for r in READBACK_ORDER]
+    return cycles, preset
 
 
 def edge_ns(k):
@@ -223,8 +245,9 @@ def write_stimuli(folder):
     cycles, preset = idle_program()
     (folder / "leakage_stimulus.sp").write_text(stimulus(cycles, preset, False, "standby"))
     cycles, preset = first_read_program()
-    (folder / "first_read_stimulus.sp").write_text(stimulus(cycles, preset, False, "first reads after a write and after idle cycles",
-                                                            FIRST_READ_VECTORS, step_guard=False))
+    (folder / "first_read_stimulus.sp").write_text(stimulus(cycles, preset, False, "reads and writes after each kind of cycle, "
+                                                            "and every row read back", FIRST_READ_VECTORS,
+                                                            step_guard=False))
 
 
 # CHECKER
@@ -431,20 +454,30 @@ def q_moves(time, vectors, cycles, vdd, edges):
     return moved
 
 
-QUALIFIERS = {"rd_q": "read", "bias_en": "read", "wr_q": "write"}
+def after_read_access_ns(time, vectors, cycles, vdd, edges):
+    """Access time of the timed reads that follow a read of another row, the slowest."""
+    after_read = [Cycle(c.op, c.address, c.word, c.timed and k > 0 and cycles[k - 1].op == "read"
+                        and cycles[k - 1].address != c.address)
+                  for k, c in enumerate(cycles)]
+    if not any(cycle.timed for cycle in after_read):
+        raise MarchError("the program has no timed read after a read of another row")
+    errors, worst, timed = read_figures(time, vectors, after_read, vdd, edges)
+    if errors or timed == 0:
+        raise MarchError(f"the reads after a read had {errors} wrong bits and {timed} timed bits")
+    return worst
 
 
-def qualifier_lead_ns(time, vectors, cycles, vdd, edges):
-    """Smallest lead of a qualifier's 90 % settling ahead of the clock edge that uses it.
+def settle_lead_ns(time, vectors, cycles, vdd, edges, expected):
+    """Smallest lead of a latched output's 90 % settling ahead of the clock edge that uses it.
 
-    Each qualifier must hold the level of its cycle's operation from this
-    lead until the next fall of clk. Negative when it settles after the edge.
+    expected(cycle) gives the outputs that cycle uses, each with the level it
+    must hold from this lead until the next fall of clk. Negative when one
+    settles after the edge.
     """
     smallest = None
     for k in range(RESET_CYCLES, len(cycles)):
         stop = edges[k] + PERIOD_NS * 0.5e-9
-        for name, op in QUALIFIERS.items():
-            high = cycles[k].op == op
+        for name, high in expected(cycles[k]):
             wave = vectors[name] - (0.9 * vdd if high else 0.1 * vdd)
             wrong = (wave < 0) if high else (wave > 0)
             index = np.nonzero((time > edges[k - 1]) & (time <= stop))[0]
@@ -459,8 +492,29 @@ def qualifier_lead_ns(time, vectors, cycles, vdd, edges):
             lead = edges[k] - settled
             smallest = lead if smallest is None else min(smallest, lead)
     if smallest is None:
-        raise MarchError("no cycle to time the qualifiers in")
+        raise MarchError("no cycle to time the latched outputs in")
     return smallest * 1e9
+
+
+QUALIFIERS = {"rd_q": "read", "bias_en": "read", "wr_q": "write"}
+
+
+def qualifier_lead_ns(time, vectors, cycles, vdd, edges):
+    """Lead of rd_q, bias_en and wr_q, in every cycle."""
+    return settle_lead_ns(time, vectors, cycles, vdd, edges,
+                          lambda cycle: [(name, cycle.op == op) for name, op in QUALIFIERS.items()])
+
+
+def word_lead_ns(time, vectors, cycles, vdd, edges):
+    """Lead of the latched address in reads and writes, and of the latched data in writes."""
+    def expected(cycle):
+        if cycle.op == "idle":
+            return []
+        found = [(f"a_l{i}", bool(cycle.address >> i & 1)) for i in range(4)]
+        if cycle.op == "write":
+            found += [(f"d_l{i}", bool(cycle.word >> i & 1)) for i in range(BITS)]
+        return found
+    return settle_lead_ns(time, vectors, cycles, vdd, edges, expected)
 
 
 # Supply sources of the core's rails in the harness, by energy group
@@ -558,7 +612,9 @@ def check(name, path):
         figures.update(first_read_figures(time, vectors, cycles, vdd, edges))
         figures["t_access_idle_ns"] = idle_read_access_ns(time, vectors, cycles, vdd, edges)
         figures["q_moves"] = q_moves(time, vectors, cycles, vdd, edges)
+        figures["t_access_after_read_ns"] = after_read_access_ns(time, vectors, cycles, vdd, edges)
         figures["qualifier_lead_ns"] = qualifier_lead_ns(time, vectors, cycles, vdd, edges)
+        figures["word_lead_ns"] = word_lead_ns(time, vectors, cycles, vdd, edges)
     return figures
 
 

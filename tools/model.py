@@ -132,6 +132,31 @@ def absolute(path):
     return path if path.is_absolute() else ROOT / path
 
 
+def own_copy(path, netlist, folder):
+    """A copy of an included netlist without the subcircuits that signoff's netlist defines.
+
+    The sequencer's kit cells come extracted in signoff's netlist, and the
+    kit's plain copies in the sequencer and bench netlists must not stand
+    beside them.
+    """
+    text = netlist.read_text()
+    kept = []
+    dropped = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1 and offset.defined(text, words[1]):
+            dropped = words[1]
+        if dropped is None:
+            kept.append(line)
+        elif words[:1] and words[0].lower() == ".ends":
+            dropped = None
+    if dropped is not None:
+        raise ModelError(f"{path}: subcircuit {dropped} has no .ends")
+    copy = folder / Path(path).name
+    copy.write_text("\n".join(kept) + "\n")
+    return copy
+
+
 # WAVEFORM MEASUREMENTS
 def first_crossing(time, wave, level, rising, after, before=None):
     found = crossings(time, wave, level, rising)
@@ -200,7 +225,7 @@ def column_deck(folder, header, netlist, source=COLUMN_DECK):
     for line in lines[1:control[0]]:
         words = line.split()
         if words[:1] == [".include"]:
-            out.append(f".include {absolute(words[1])}")
+            out.append(f".include {own_copy(absolute(words[1]), netlist, folder)}")
             continue
         if words and words[0] in COLUMN_SOURCES:
             out.append(COLUMN_SOURCES[words[0]])
@@ -322,7 +347,7 @@ def capacitance_deck(folder, header, netlist):
     """One column with its 16 cells and wire, wordlines low, precharge released, and a known charge drawn from each read bitline."""
     nets = colperiph_nets(netlist)
     lines = ["* model bench: read-bitline capacitance by a known charge", *includes(header, netlist),
-             f".include {KIT_CELLS}",
+             f".include {own_copy(KIT_CELLS, netlist, folder)}",
              "vvdd vdd 0 {vdd}",
              "vvbench vbench 0 {vdd}",
              f"vpre_source pre_source 0 pwl(0 0 {PRECHARGE_OFF_S:g} 0 {PRECHARGE_OFF_S + 0.1e-9:g} {{vdd}})",
@@ -398,7 +423,7 @@ def macro_program():
 def macro_deck(folder, header, netlist, cycles, preset):
     harness = (ROOT / "benches/macro_harness.sp").read_text().splitlines()
     lines = ["* model bench: short read of the whole macro", *includes(header, netlist)]
-    lines += [f".include {ROOT / path}" for path in MACRO_INCLUDES]
+    lines += [f".include {own_copy(ROOT / path, netlist, folder)}" for path in MACRO_INCLUDES]
     lines += [line for line in harness if not line.lower().startswith(".include")]
     stimulus = march.stimulus(cycles, preset, False, "model bench's short read").splitlines()
     clock = [k for k, line in enumerate(stimulus) if line.startswith("vclk_source ") and CLOCK_START[0] in line]
