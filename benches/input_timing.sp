@@ -26,11 +26,12 @@ xrstn_buffer rstn_source 0 0 vbench vbench rstn sky130_fd_sc_hd__buf_2
 * next and from the last input to the first of the next cycle. The step is
 * coarse from lead_top down to lead_fine and fine below it, where the hold
 * limit of the fast corners lies. lead_top is 2 ns beyond the slowest settle
-* lead, about 5 ns at ss_cold and sf_cold. w3 alternates between neighbours,
-* so rising and falling changes interleave at every lead.
-.param lead_top = 7.4n
+* lead, about 8.3 ns at ss_cold, and the leads reach -1.05 ns at the end of
+* the fifth cycle. w3 alternates between neighbours, so rising and falling
+* changes interleave at every lead.
+.param lead_top = 10.4n
 .param lead_fine = 2.4n
-.param coarse = 100p
+.param coarse = 200p
 .param fine = 50p
 .func lead(n) {n * coarse < lead_top - lead_fine ? lead_top - n * coarse
 + : lead_fine - (n - floor((lead_top - lead_fine) / coarse + 0.5)) * fine}
@@ -176,10 +177,12 @@ xprecharge15 pre_n rbl15 rblb15 vdd precharge
 .control
 set num_threads=1
 
-* The 2 ns print step leaves the time step to the truncation-error control,
-* which resolves every edge. A small fixed maximum step multiplies the run
-* time several times over.
-tran 2n 232n
+* The step is held to 0.1 ns. With a 2 ns print step alone, the
+* truncation-error control took steps of up to 1.2 ns around hold's fall at
+* sf_cold, which put wr_q's 90 % crossing 0.8 ns later than a run with 20 ps
+* steps did and made the latched word seem to move after the edge. The run
+* takes about twice as long.
+tran 0.1n 232n
 rusage trantime tranpoints
 
 * Pins, latched outputs and latch inputs in the same order
@@ -206,7 +209,10 @@ let failures = failures + reset_errors
 
 * LAUNCH AT THE EDGE
 * Every input changes with the clock edges at 50, 70 and 90 ns, and each
-* latched output must keep the old word until clk falls. The qualifiers are
+* latched output must keep the old word until clk falls. The old word is
+* read 0.5 ns before the source's edge, 1.3 ns before clk's 50 % at sf_cold,
+* because at the slow corners a word latched when hold falls settles only
+* about 1.5 ns ahead of the edge. The qualifiers are
 * gates on ce_l and we_l alone, so they are judged by their settling and by
 * the wordlines. arrival_ns is the new value's 50 % crossing at the latch
 * input after hold's 50 % rise, the smallest over every input that changes.
@@ -215,7 +221,7 @@ let hold_glitch = 0
 let arrival = 1
 let edge = 50n
 while edge lt 91n
-  let before = edge - 2n
+  let before = edge - 0.5n
   let after = edge + 3n
   let stop = edge + 10n
   meas tran hold_rise when v(hold)=$&half rise=1 td=$&before

@@ -271,6 +271,16 @@ module logic_tb;
     release_at(75);
     after_release();
     repeat (100) random_step();
+
+    // RELEASE IN THE LOW PHASE
+    // rstn rises 5 ns after a falling edge, so the synchronizer's first stage
+    // waits a whole cycle for the next one.
+    assert_at(2.5);
+    step(WRITE, 4'h0, 16'h55aa, 1'b0);
+    repeat (3) random_step();
+    release_at(150);
+    after_release();
+    repeat (20) random_step();
     repeat (2) step(IDLE, 4'h0, 16'h0000, 1'b0);
 
     $display("logic_tb: reads=%0d writes=%0d idles=%0d dropped=%0d read_read=%0d write_write=%0d write_read=%0d read_write=%0d same_row=%0d",

@@ -142,17 +142,19 @@ where the covering part is not built yet, the case is on the pending list
      - Reset released inside a high phase with a write latched gives a runt
        write, and unreset address and data leave unknown outputs.
      - Reset clears the latched operation, address and data, and is
-       released through a two-stage synchronizer on the falling edge.
+       released through a two-stage synchronizer: the falling edge of clk,
+       then the rise of hold, while the latches are closed.
      - tests/test_sequencer.py releases rstn at 25, 50 and 75 % of the
        high phase on the RTL and on the synthesised netlist and counts
        runt enables and unknown outputs. The logic bench around the model
-       (benches/logic_tb.sv) releases rstn at the same points in traffic,
-       and its rows logic_bench and logic_reset hold failures and unknown
+       (benches/logic_tb.sv) releases rstn at the same points in traffic
+       and once in a low phase, and its rows logic_bench and logic_reset
+       hold failures and unknown
        outputs after reset to 0. The planted fault reset_keeps_write
        fails logic_bench. Status: the tests pass on the RTL and on the
        synthesised netlist, and the logic bench gave 0 failures and 0
-       unknown outputs in 517 checks (`signoff sim signoff/sram.toml
-       logic`, 2026-12-26).
+       unknown outputs in 565 checks (`signoff sim signoff/sram.toml
+       logic`, 2026-12-27).
    * - P1
      - serious
      - A user's flop launches the next address from the same rising edge
@@ -170,10 +172,11 @@ where the covering part is not built yet, the case is on the pending list
        corner. Status: fixed. The delay gates were first
        dlygate4sd3_1 cells, which slowed ten times at sf_cold and pushed
        the setup to 10.5 ns, and are now four clkdlybuf4s18_1 per input.
-       The hold margin is at least 0.40 ns (ff_hot) at every corner. The
-       pins' setup is 7.5 ns, set by the qualifiers at ss_cold, and the
-       march and the address test drive every input valid from 7.5 ns
-       before the edge and change it at the edge (doc/sequencer.md).
+       The hold margin is at least 0.66 ns (ff_hot) at every corner. The
+       pins' setup is 10.5 ns, set by wr_q at sf_cold in the whole macro,
+       and the march and the address test drive every input valid from
+       10.5 ns before the edge and change it at the edge
+       (doc/sequencer.md).
    * - P2
      - serious
      - A checkerboard depends only on a[0], so a decoder that ignores a[3]
@@ -337,4 +340,12 @@ README.
      - A read after an idle cycle raised rd_q through ce_l and a nor2b_1,
        90 % only 0.22 ns before the edge at ss_cold.
      - Read decoded at the pins, latched as one bit, buffered.
-     - macro_qualifier_settle row (first_read): 0.68 ns, ss_cold.
+     - macro_qualifier_settle row (first_read): rd_q after an idle cycle
+       1.03 ns, sf_cold.
+   * - C16
+     - serious
+     - Extracted cells: the sequencer's wr_q and latched word settled after
+       the edge at 7.5 ns setup; idle cycles ran reads.
+     - Stronger ce, we latches; clkinv_16; reset released on hold's rise;
+       10.5 ns setup.
+     - first_read rows: 0.39 ns, sf_cold.

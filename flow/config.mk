@@ -15,9 +15,9 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v65.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-# At 30 % the die came out 71.0 um square, and the router left five met3
-# patches under the minimum area (m3.6) beside the pins of its right edge.
-export CORE_UTILIZATION = 31
+# At 30 % and at 31 % the router left met3 patches under the minimum area
+# (m3.6) beside the pins of the die's right edge; 32 % gives a 69.0 um die.
+export CORE_UTILIZATION = 32
 export PLACE_DENSITY = 0.6
 
 # HAND-PLACED CELLS

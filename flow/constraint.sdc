@@ -8,19 +8,19 @@ create_clock -name clk -period 20 [get_ports clk]
 # transitions are those of the hold_edges bench at the latch gates, at each
 # Liberty's own supply and temperature, so the port has no driving cell.
 # One SDC serves both corners, so the fall spans both and the rise is the
-# fast one (0.17 ns, 0.72 ns slow). A rise range would time the fast
+# fast one (0.20 ns, 0.81 ns slow). A rise range would time the fast
 # latches' hold against the slow control_driver, and the slow latches keep
 # more than 3 ns of hold margin. The path from clk to hold lies outside the
 # block, so the tools warn that the generated clock has no path from its
 # master.
 create_generated_clock -name hold -source [get_ports clk] -edges {1 2 3} [get_ports hold]
-set_clock_latency -source -rise 0.18 [get_clocks hold]
-set_clock_latency -source -fall -early 0.84 [get_clocks hold]
-set_clock_latency -source -fall -late 3.37 [get_clocks hold]
-set_input_transition -rise -min 0.13 [get_ports hold]
-set_input_transition -rise -max 0.37 [get_ports hold]
-set_input_transition -fall -min 0.08 [get_ports hold]
-set_input_transition -fall -max 0.14 [get_ports hold]
+set_clock_latency -source -rise 0.20 [get_clocks hold]
+set_clock_latency -source -fall -early 0.86 [get_clocks hold]
+set_clock_latency -source -fall -late 3.41 [get_clocks hold]
+set_input_transition -rise -min 0.19 [get_ports hold]
+set_input_transition -rise -max 0.51 [get_ports hold]
+set_input_transition -fall -min 0.11 [get_ports hold]
+set_input_transition -fall -max 0.17 [get_ports hold]
 
 # INPUTS
 # A user's flop on the rising edge of clk launches every input. The largest

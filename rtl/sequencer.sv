@@ -31,16 +31,22 @@ module sequencer (
   logic [WIDTH-1:0] latched;
 
   // RESET SYNCHRONIZER
-  // Released on the falling edge while hold is still high, so the latches
-  // open with hold's next fall and the first access gets a full high phase.
+  // The first stage samples rstn on the falling edge of clk. The second lets
+  // go on the rising edge of hold, while the latches are closed, so they open
+  // with hold's next fall and the first access gets a full high phase. A
+  // second stage on clk's falling edge let go 0.6 ns after hold had fallen
+  // at sf_cold, so the latches opened late.
   always_ff @(negedge clk or negedge rstn)
-    if (!rstn) begin
+    if (!rstn)
       sync_first <= 1'b0;
-      sync_rstn  <= 1'b0;
-    end else begin
+    else
       sync_first <= 1'b1;
-      sync_rstn  <= sync_first;
-    end
+
+  always_ff @(posedge hold or negedge rstn)
+    if (!rstn)
+      sync_rstn <= 1'b0;
+    else
+      sync_rstn <= sync_first;
 
   // READ DECODE
   // The read qualifier is decoded at the pins and latched as one bit, so
@@ -66,23 +72,29 @@ module sequencer (
   end
 
   // LATCHES
+  // ce and we take the latches of their own below, and synthesis removes
+  // the two bits here.
   always_latch
     if (!sync_rstn)
       latched = '0;
     else if (!hold)
       latched = late;
 
-  assign {read_l, ce_l, we_l, a_l, d_l} = latched;
+  assign read_l = latched[WIDTH-1];
+  assign {a_l, d_l} = latched[WIDTH-4:0];
 
   // ACCESS QUALIFIERS
   // Kit gates are placed by hand so that each is sized for its own load and
   // rd_q and bias_en do not load each other. wr_q reaches the gates of 16
   // write drivers (about 150 fF) and must settle between hold's late fall and
-  // the next rising edge, so it gets a nand2_4 and an inv_16 instead of one
-  // and2.
-  (* keep *) sky130_fd_sc_hd__nand2_4 write_gate   (.A(ce_l), .B(we_l), .Y(write_n));
-  (* keep *) sky130_fd_sc_hd__inv_16  write_buffer (.A(write_n), .Y(wr_q));
-  (* keep *) sky130_fd_sc_hd__buf_2   read_buffer  (.A(read_l), .X(rd_q));
-  (* keep *) sky130_fd_sc_hd__buf_2   bias_buffer  (.A(read_l), .X(bias_en));
+  // the next rising edge, 5.4 ns later at sf_cold. From hold's fall there,
+  // with the cells extracted, dlrtn_1 latches, a nand2_4 and an inv_16 took
+  // 5.5 ns to 90 % of wr_q; dlrtn_2 latches and a clkinv_16 take 4.7 ns.
+  (* keep *) sky130_fd_sc_hd__dlrtn_2   ce_latch     (.D(late[WIDTH-2]), .GATE_N(hold), .RESET_B(sync_rstn), .Q(ce_l));
+  (* keep *) sky130_fd_sc_hd__dlrtn_2   we_latch     (.D(late[WIDTH-3]), .GATE_N(hold), .RESET_B(sync_rstn), .Q(we_l));
+  (* keep *) sky130_fd_sc_hd__nand2_4   write_gate   (.A(ce_l), .B(we_l), .Y(write_n));
+  (* keep *) sky130_fd_sc_hd__clkinv_16 write_buffer (.A(write_n), .Y(wr_q));
+  (* keep *) sky130_fd_sc_hd__buf_2     read_buffer  (.A(read_l), .X(rd_q));
+  (* keep *) sky130_fd_sc_hd__buf_2     bias_buffer  (.A(read_l), .X(bias_en));
 
 endmodule

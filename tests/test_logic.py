@@ -13,7 +13,7 @@ import logic  # noqa: E402
 
 # SUMMARY READER
 def test_known_summary():
-    figures = logic.read_summary((CASES / "logic_summary.log").read_text())
+    figures = logic.read_summary((CASES / "logic_summary.log").read_text(), planned=517)
     assert figures == {"checks": 517, "failures": 2, "x_after_reset": 1}
 
 
@@ -83,7 +83,7 @@ def test_bench_catches_q_without_read(tmp_path):
 
 
 def test_bench_catches_one_stage_synchronizer(tmp_path):
-    sequencer = mutated(tmp_path, logic.SEQUENCER, "sync_rstn  <= sync_first;", "sync_rstn  <= 1'b1;")
+    sequencer = mutated(tmp_path, logic.SEQUENCER, "sync_rstn <= sync_first;", "sync_rstn <= 1'b1;")
     found, log = figures(tmp_path, sequencer=sequencer)
     assert found["failures"] > 0, log[-2000:]
 

@@ -94,10 +94,13 @@ def test_synthesis_keeps_delay_gates(synthesized):
                   re.findall(r"^\s+(\d+)\s+[\d.]+\s+(sky130_fd_sc_hd__\w+)$", log, re.M))
     assert counts.get("sky130_fd_sc_hd__clkdlybuf4s18_1") == 92
     assert "sky130_fd_sc_hd__dlygate4sd3_1" not in counts
-    assert counts.get("sky130_fd_sc_hd__dlrtn_1") == 23
-    assert counts.get("sky130_fd_sc_hd__dfrtn_1") == 2
+    assert counts.get("sky130_fd_sc_hd__dlrtn_1") == 21
+    assert counts.get("sky130_fd_sc_hd__dlrtn_2") == 2
+    assert counts.get("sky130_fd_sc_hd__dfrtn_1") == 1
+    assert counts.get("sky130_fd_sc_hd__dfrtp_1") == 1
     assert counts.get("sky130_fd_sc_hd__nand2_4") == 1
-    assert counts.get("sky130_fd_sc_hd__inv_16") == 1
+    assert counts.get("sky130_fd_sc_hd__clkinv_16") == 1
+    assert "sky130_fd_sc_hd__inv_16" not in counts
     assert counts.get("sky130_fd_sc_hd__nor2b_2") == 1
     assert counts.get("sky130_fd_sc_hd__buf_2") == 2
 
@@ -142,12 +145,21 @@ def test_netlist(synthesized):
         node = driver[node]
     assert node == "d0"
 
-    # wr_q from the inv_16, fed by the nand2_4 of ce_l and we_l
-    [inverter] = connections("sky130_fd_sc_hd__inv_16")
+    # wr_q from the clkinv_16, fed by the nand2_4 of ce_l and we_l, each
+    # from a dlrtn_2 four delay buffers behind its pin
+    [inverter] = connections("sky130_fd_sc_hd__clkinv_16")
     [gate] = connections("sky130_fd_sc_hd__nand2_4")
     assert inverter["Y"] == "wr_q"
     assert inverter["A"] == gate["Y"]
     assert sorted((gate["A"], gate["B"])) == ["ce_l", "we_l"]
+    strong = {latch["Q"]: latch for latch in connections("sky130_fd_sc_hd__dlrtn_2")}
+    assert sorted(strong) == ["ce_l", "we_l"]
+    for name, pin in (("ce_l", "ce"), ("we_l", "we")):
+        node = strong[name]["D"]
+        for _ in range(4):
+            node = driver[node]
+        assert node == pin
+        assert strong[name]["GATE_N"] == "hold"
 
     # rd_q and bias_en each from a buf_2 behind the latch of the read
     # decoded at the pins, four delay buffers behind the nor2b_2
@@ -162,6 +174,15 @@ def test_netlist(synthesized):
     [decode] = connections("sky130_fd_sc_hd__nor2b_2")
     assert node == decode["Y"]
     assert (decode["A"], decode["B_N"]) == ("we", "ce")
+
+    # Every latch reset from the synchronizer's second flop, clocked by hold's
+    # rise, behind a first one on clk's fall
+    [first] = connections("sky130_fd_sc_hd__dfrtn_1")
+    [second] = connections("sky130_fd_sc_hd__dfrtp_1")
+    assert (first["CLK_N"], second["CLK"], second["D"]) == ("clk", "hold", first["Q"])
+    assert first["RESET_B"] == second["RESET_B"] == "rstn"
+    latches = connections("sky130_fd_sc_hd__dlrtn_1") + connections("sky130_fd_sc_hd__dlrtn_2")
+    assert len(latches) == 23 and {latch["RESET_B"] for latch in latches} == {second["Q"]}
 
 
 def test_netlist_rejects_garbled_json(tmp_path):

@@ -14,7 +14,7 @@ PARAMETERS = "model/typical.params"
 KIT_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
 SUMMARY = re.compile(r"^logic_tb: checks=(\d+) failures=(\d+) x_after_reset=(\d+)$")
-PLANNED_CHECKS = 517       # every run of benches/logic_tb.sv makes exactly this many
+PLANNED_CHECKS = 565       # every run of benches/logic_tb.sv makes exactly this many
 TIMEOUT_S = 60
 
 

@@ -9,8 +9,10 @@ module sequencer_tb;
   logic [15:0] d;
   logic        hold_model = 1'b0;
   logic        force_open = 1'b0;      // hold low throughout, latches open
+  logic        tie_low = 1'b0;         // set once the reset tests are done
 `ifdef HOLD_TIED_LOW
-  wire         hold = 1'b0;            // latches never close, for the monitor's own test
+  // latches never close after the reset tests, for the monitor's own test
+  wire         hold = tie_low | force_open ? 1'b0 : hold_model;
 `else
   wire         hold = force_open ? 1'b0 : hold_model;
 `endif
@@ -75,21 +77,21 @@ module sequencer_tb;
   endtask
 
   // RESET RELEASE
-  // Release rstn at a given fraction of the high phase with the latches held
-  // open, so the exact edge at which the reset lets go is visible.
+  // Release rstn at a given fraction of the high phase. The synchronizer
+  // lets go on hold's rise, so hold follows the clock here, and each check
+  // after a falling edge comes 3 ns after hold has fallen, which covers the
+  // unit delays of the latch and two gates in the gate netlist.
   task automatic release_test(input int percent);
     rstn = 1'b0;
-    force_open = 1'b1;
     apply(1'b1, 1'b0, 4'ha, 16'h5a5a);
     repeat (2) @(posedge clk);
     #(10.0 * percent / 100.0) rstn = 1'b1;
     @(negedge clk);
-    #2 check($sformatf("release %0d%%, after first falling edge", percent), 0, 0, 4'h0, 16'h0);
+    #5 check($sformatf("release %0d%%, after first falling edge", percent), 0, 0, 4'h0, 16'h0);
     @(posedge clk);
     #9.5 check($sformatf("release %0d%%, before second falling edge", percent), 0, 0, 4'h0, 16'h0);
     @(negedge clk);
-    #3 check($sformatf("release %0d%%, after second falling edge", percent), 1, 0, 4'ha, 16'h5a5a);
-    force_open = 1'b0;
+    #5 check($sformatf("release %0d%%, after second falling edge", percent), 1, 0, 4'ha, 16'h5a5a);
   endtask
 
   logic [3:0]  next_a;
@@ -131,6 +133,8 @@ module sequencer_tb;
     @(negedge clk);
     #1.5 check("released, hold still high", 0, 0, 4'h0, 16'h0);
     #2 check("released, hold fallen", 1, 1, 4'h3, 16'hc3c3);
+
+    tie_low = 1'b1;
 
     // TRANSPARENCY AND CAPTURE
     // Each cycle: one set of inputs in the low phase, a second set at 25, 50

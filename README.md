@@ -59,7 +59,7 @@ and the failures met while designing in doc/design-notes.md.
 | pin | direction | function |
 |---|---|---|
 | clk | in | clock, one access per cycle, starting at the rising edge |
-| rstn | in | reset, active low, released inside on a falling edge |
+| rstn | in | reset, active low, released inside half a cycle after a falling edge |
 | ce, we | in | access and write enable |
 | a[3:0] | in | word address |
 | d[15:0] | in | write data |
@@ -68,10 +68,12 @@ and the failures met while designing in doc/design-notes.md.
 | vddl | supply | sequencer, tied to vdd by the user |
 | vss | ground | |
 
-Every input must be valid 7.5 ns before the rising edge of clk and may
+Every input must be valid 10.5 ns before the rising edge of clk and may
 change at the edge itself (hold 0 ns), so a flop clocked by the same edge
-can launch the next access. The input timing bench measures both at every
-corner (doc/sequencer.md).
+can launch the next access. The input_timing bench measures the hold
+margin at every corner, and the first_read bench how far ahead of the edge
+the latched word and qualifiers settle in the whole macro, which sets the
+setup (doc/sequencer.md).
 
 When the clock restarts after a stop, the macro needs ten clock cycles
 (reset or idle) before its first read, because the sense-amplifier bias is

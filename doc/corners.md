@@ -29,14 +29,12 @@ and so did sa_op again after tools/acm.py came to fit each device at its own
 bias, which changed only the two ACM rows. The offset and vbn-step rows are
 from the offset runs alone, repeated with `-j 1` on the shielded column
 and the floating-bitline bench (commit d03604b, 2026-12-27); the other rows
-were not rerun on that drawing. The read is now decoded at the pins of the sequencer
-(doc/sequencer.md); the input_timing and first_read rows below are those of
-the sequencer before that change. The three rows that came with it were run
-at the fs 1.2 V 0 C crossing only (`signoff sim signoff/sram.toml
-first_read --corner fs_hot --at temp=0 --samples 0`, 2026-12-27): a read
-after an idle cycle took 3.84 ns (idle_read_access), no bit of q moved in a
-write or idle cycle (q_steady), and the qualifiers led the edge by at least
-3.86 ns (macro_qualifier_settle).
+were not rerun on that drawing. The input_timing and first_read rows below
+are those of an earlier sequencer, simulated on the kit's plain cell
+netlists with inputs valid 7.5 ns ahead of the edge. The sequencer has
+changed since (doc/sequencer.md), every bench now simulates its kit cells
+extracted, the pins' setup is 10.5 ns, and first_read reads back every row;
+these two benches have not been rerun at the crossings.
 
 ## Results
 

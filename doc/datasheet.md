@@ -15,6 +15,10 @@ Each figure below says where it comes from:
   (layout/colperiph.py) and every other block as its schematic with
   estimated wire loads.
 - **schematic**: a transistor simulation of schematic netlists only.
+
+In both, the sequencer's kit cells (and the benches' input buffers, which
+are kit buf_2 cells too) are simulated from the kit's own layouts, extracted
+with their junction areas and internal wiring.
 - **model**: the real-number SystemVerilog model (model/nakvel_sram.sv),
   with its parameters measured by block simulations at the same corner.
 - **logic** and **flow**: the sequencer's Icarus testbench and the kit's
@@ -29,7 +33,7 @@ shielded input tracks and the offset bench's floating bitlines.
 | pin | direction | function |
 |---|---|---|
 | clk | in | clock, one access per cycle, starting at the rising edge |
-| rstn | in | reset, active low; released inside on a falling edge of clk |
+| rstn | in | reset, active low; released inside half a cycle after a falling edge of clk |
 | ce | in | access enable, high for a read or a write |
 | we | in | write enable, high for a write when ce is high |
 | a[3:0] | in | word address |
@@ -60,10 +64,10 @@ a sky130_fd_sc_hd buf_2 from a 100 ps edge.
 
 | parameter | value | note |
 |---|---|---|
-| input setup (ce, we, a, d) | 7.5 ns | the qualifiers then settle 0.68 ns ahead of the edge at ss_cold and 0.69 ns at sf_cold in the whole macro (first_read) |
-| input hold | 0 ns | inputs may change at the rising edge; at least 0.39 ns of margin, ff_hot (input_timing) |
-| read access time, clk to q | 8 ns max | 5.21 ns at sf_cold, 1.92 ns at tt (march, extracted column); 5.41 ns at sf_cold for a read after an idle cycle (first_read) |
-| q held | until the next read | writes and idle cycles leave q unchanged: no bit of q moves by more than 10 % of vdd through a write after a read or through idle cycles (first_read, every corner) |
+| input setup (ce, we, a, d) | 10.5 ns | the qualifiers then settle 0.72 ns ahead of the edge at ss_cold and 0.39 ns at sf_cold in the whole macro, and the latched address and data 1.66 and 1.21 ns (first_read) |
+| input hold | 0 ns | inputs may change at the rising edge; at least 0.66 ns of margin, ff_hot (input_timing) |
+| read access time, clk to q | 8 ns max | 5.21 ns at sf_cold, 1.92 ns at tt (march, extracted column); 5.42 ns at sf_cold for a read after an idle cycle and 5.28 ns for a read after a read of another row (first_read) |
+| q held | until the next read | writes and idle cycles leave q unchanged: no bit of q moves by more than 10 % of vdd through writes and idle cycles after reads (first_read, every corner) |
 
 A read is latched on the rising edge and its word appears on q within the
 access time. A write is latched on the same edge and stored while clk is
@@ -72,9 +76,10 @@ next cycle may be launched by a flop clocked on the same rising edge.
 
 The sequencer's OpenROAD flow times its inputs as launched by such a flop
 and meets setup and hold at the kit's slow and fast Liberty corners. The
-7.5 ns setup comes from the transistor benches at 1.2 V and 0 C. With
-inputs arriving 7.5 ns ahead of the edge, the slow Liberty corner (1.28 V,
--40 C, below the operating range) misses setup by 2.08 ns (doc/flow.md).
+10.5 ns setup comes from the whole-macro transistor runs at 1.2 V and 0 C,
+with the qualifiers' 0.3 ns margin. With inputs arriving 10.5 ns ahead of
+the edge, the slow Liberty corner (1.28 V, -40 C) also meets setup, with
+1.08 ns to spare (doc/flow.md).
 
 q is unknown from power-up until the first read. When the clock restarts
 after a stop, the macro needs ten clock cycles (reset or idle) before its
@@ -83,8 +88,10 @@ the clock is stopped. After a cold power-up the capacitor starts empty, and
 ten cycles do not settle the bias at fs_hot, so the first read there is
 slower than the access time given below. No bench of ours starts from 0 V,
 so we give no figure for it. rstn is asserted asynchronously and
-released through a two-stage synchronizer on the falling edge of clk, so the
-first access after reset gets a full high phase.
+released through a two-stage synchronizer, whose first stage samples it on
+the falling edge of clk and whose second lets go at the next rising edge
+while the input latches are closed, so the first access after reset gets a
+full high phase.
 
 ## Main figures
 

@@ -664,6 +664,67 @@ with an and2_2, and driving wr_q from a buf_16 cost wr_q 0.38 ns at ss_cold
 in a deck of the sequencer and control_driver with input_timing's loads, so
 we kept the nand2_4 and inv_16 behind the latched ce and we.
 
+## Sequencer too slow once its kit cells were extracted
+
+Every bench simulated the sequencer's kit cells from the kit's plain cell
+netlists, which carry no junction areas and no internal wiring. With the
+cells extracted from the kit's layouts (the SEQUENCER CELLS of
+`signoff/sram.toml`) and every input valid 7.5 ns ahead of the edge, the
+first_read bench, which now writes with several address bits flipped and
+reads back every row, failed at ss_cold and sf_cold. rd_q fell late
+enough that both idle cycles after a read ran a read of row 0, which moved
+13 bits of q, and 6 bits of the reads after them were already at their
+value, so the bench could not time them and counted them as errors. wr_q
+reached 90 % 2.60 ns after the edge of a write after a read at ss_cold
+(1.93 ns at sf_cold), and the latched address and data settled up to 0.56 ns
+after the edge. Every row still read back right (`signoff sim
+signoff/sram.toml first_read --corner C`, 2026-12-27; the bench's post stops
+at the errors, so these figures come from the same functions of
+tools/march.py run over its waves). On the plain netlists the same bench
+gave no error and a least qualifier lead of 0.68 ns. We found four causes.
+
+- **Setup.** From a pin through the delay buffers and a latch to wr_q took
+  10.1 ns at ss_cold. With inputs 10.5 ns ahead the reads were right and q
+  still, and the latched address and data led by 1.71 ns (ss_cold).
+- **hold's fall to wr_q.** The qualifiers were then set by the fall of
+  `hold`: wr_q led by -0.01 ns at ss_cold and -0.37 ns at sf_cold. `hold`
+  falls 4.5 ns after clk at sf_cold, 5.4 ns before the next edge. In a deck
+  of two extracted latches, the write gates and 150 fF, a kit latch took 3.1
+  to 3.7 ns from GATE_N to a rising Q at sf_cold whatever its drive, and
+  dlrtn_1 latches with the nand2_4 and inv_16 took 5.5 ns to 90 % of wr_q.
+  dlrtn_2 latches for ce and we with a clkinv_16 take 4.7 ns; dlrtn_4 with a
+  clkbuf_16 took 4.9 ns and dlrtn_2 with a buf_16 5.1 ns. With the dlrtn_2
+  and clkinv_16, wr_q led by 0.73 ns at ss_cold and 0.42 ns at sf_cold.
+- **Reset release.** The synchronizer's second stage, a dfrtn_1 on clk's
+  fall with 23 latch resets on its output, let go 5.2 ns after clk fell at
+  sf_cold, 0.6 ns after `hold` had fallen, so after a reset the latches
+  opened late, and the first write raised wr_q to 90 % 0.06 ns after its
+  edge (input_timing's deck with 20 ps steps, with the earlier gates). A
+  buf_4 behind it let go only 0.8 ns before `hold` fell. The second stage
+  now lets go on the rise of `hold`, half a cycle earlier, while the latches
+  are closed, and the first write after a reset settles like any other
+  (wr_q 0.67 ns ahead at sf_cold, input_timing). The logic bench gained a
+  release in the low phase, where a single stage on `hold`'s rise would let
+  go a cycle early, and catches that stage.
+- **input_timing's own step.** Its 2 ns print step left ngspice steps of up
+  to 1.2 ns around `hold`'s fall at sf_cold, which put wr_q's 90 % crossing
+  0.8 ns later than a run with 20 ps steps and made the latched word seem to
+  move after the edge. The step is now held to 0.1 ns, which about doubles
+  its run time, and its launch check reads the old word 0.5 ns before the
+  source's edge instead of 2 ns, where a word latched at `hold`'s fall is
+  still moving at the slow corners. Its sweep now starts at 10.4 ns, above
+  the slowest settle lead of 7.9 ns (ss_cold).
+
+With these, inputs 10.5 ns ahead leave wr_q a lead of 0.39 ns at sf_cold in
+a write after a read and 0.72 ns at ss_cold, and the latched word leads by
+1.21 and 1.66 ns (first_read, 2026-12-27). Inputs 11 ns ahead gave 0.37 and
+0.70 ns: from about 10.5 ns on, the fall of `hold` sets that path, not the
+pins, so we publish 10.5 ns. Its 0.09 ns above the row at sf_cold is the
+sequencer's smallest margin; mismatch in its kit cells is not simulated.
+With inputs arriving 10.5 ns ahead, the flow's slow Liberty corner meets
+setup with 1.08 ns to spare, where it missed by 2.08 ns at 7.5 ns with the
+earlier sequencer (doc/flow.md).
+
 ## Sign-off run time
 
 The clean-clone CI run of 2026-12-26 took 75 minutes. A whole-macro run

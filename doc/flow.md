@@ -42,14 +42,15 @@ flow's layout has no LVS.
 sky130_fd_sc_hd ss_n40C_1v28 Liberty and FAST_LIB_FILES ff_100C_1v65, and a
 HOLD_SLACK_MARGIN of 0.1 ns. Synthesis keeps the platform's typical Liberty.
 
-- Floorplan: 31 % core utilization and aspect ratio 1, which gives a die
-  69.9 um square with 4384 um2 of core. The platform's power grid, tap
-  cells and a placement density of 0.6 are used as they are. At 30 % the
-  die came out 71.0 um square, and the router left five met3 patches under
-  the minimum area (m3.6) beside the pins of its right edge.
+- Floorplan: 32 % core utilization and aspect ratio 1, which gives a die
+  69.0 um square. The platform's power grid, tap cells and a placement
+  density of 0.6 are used as they are. At 30 % and at 31 % the router left
+  met3 patches under the minimum area (m3.6) beside the pins of the die's
+  right edge (five at 30 % with an earlier sequencer, one at 31 % with this
+  one).
 - Hand-placed cells: `flow/keep.tcl` (PRE_FLOORPLAN_TCL) marks the 92
-  delay buffers and the five qualifier gates dont_touch and fails unless it
-  finds all 97. Without it the timing-driven global placement removed all
+  delay buffers, the latches of ce and we and the five qualifier gates
+  dont_touch and fails unless it finds all 99. Without it the timing-driven global placement removed all
   88 delay buffers of an earlier sequencer, and hold repair then put 22
   dlygate4sd3_1 in their place, the cell that doc/sequencer.md explains the
   sequencer no longer uses.
@@ -57,13 +58,13 @@ HOLD_SLACK_MARGIN of 0.1 ns. Synthesis keeps the platform's typical Liberty.
   clkdlybuf4s50_1 on each of the inputs and outputs, ahead of the delay
   chains and behind the qualifier drivers.
 - Clock tree: CTS_ARGS builds a tree on clk only. In the macro, hold runs
-  straight from control_driver to the 23 latch gates, and a tree on it
-  delays the latches' closing edge.
+  straight from control_driver to the 23 latch gates and the second
+  synchronizer stage, and a tree on it delays the latches' closing edge.
 
-Synthesis keeps every kit cell of the RTL: 92 clkdlybuf4s18_1, 23
-dlrtn_1, 2 dfrtn_1, nor2b_2, 2 buf_2, nand2_4 and inv_16, as
-`rtl/sequencer.tcl` gives, and a conb_1 that ties the first synchronizer
-stage's D high.
+Synthesis keeps every kit cell of the RTL: 92 clkdlybuf4s18_1, 21
+dlrtn_1, 2 dlrtn_2, dfrtn_1, dfrtp_1, nor2b_2, 2 buf_2, nand2_4 and
+clkinv_16, as `rtl/sequencer.tcl` gives, and a conb_1 that ties the first
+synchronizer stage's D high.
 `flow/keep.tcl` counts these cells and stops the flow on any difference.
 
 ## Constraints
@@ -88,19 +89,18 @@ control_driver at the supply and temperature of each Liberty:
 
 | point | command | hold_rise_ns | hold_fall_ns | hold_rise_slew_ns | hold_fall_slew_ns |
 |---|---|---|---|---|---|
-| ss, 1.28 V, -40 C | `signoff sim signoff/sram.toml hold_edges --corner ss_cold --at vdd=1.28 --at temp=-40` | 0.724 | 3.365 | 0.373 | 0.139 |
-| ff, 1.65 V, 100 C | `signoff sim signoff/sram.toml hold_edges --corner ff_hot --at vdd=1.65 --at temp=100` | 0.177 | 0.845 | 0.133 | 0.085 |
+| ss, 1.28 V, -40 C | `signoff sim signoff/sram.toml hold_edges --corner ss_cold --at vdd=1.28 --at temp=-40` | 0.813 | 3.414 | 0.510 | 0.173 |
+| ff, 1.65 V, 100 C | `signoff sim signoff/sram.toml hold_edges --corner ff_hot --at vdd=1.65 --at temp=100` | 0.199 | 0.865 | 0.187 | 0.108 |
 
 Both runs were made on 2026-12-27, with the named corner's wire loads and
-the 23 latch gates of the sequencer that decodes the read at its pins. The
-SDC keeps the early fall of 0.84 ns measured with 22 latch gates, 5 ps
-earlier than this run's, which opens the latches earlier and so is the
-pessimistic side; every other edge rounds to the SDC's figure. One
+the sequencer's kit cells extracted from the kit's layouts: 23 latch gates
+and the second synchronizer stage's clock. The SDC rounds each edge and
+transition to two decimals. One
 SDC serves both corners in the flow, and OpenSTA's latencies cannot differ
 by corner. The fall is therefore given as a range, which is pessimistic at
 both corners. The rise is the fast corner's, because a range would time the
 fast latches' hold check against the slow control_driver. The slow
-corner's latch hold, timed with this early rise, keeps 4.38 ns. The path
+corner's latch hold, timed with this early rise, keeps 4.31 ns. The path
 from clk to hold is outside the block, so every tool warns that the
 generated clock has no path from its master (STA-1062).
 
@@ -109,36 +109,34 @@ so the SDC gives the two halves separately.
 
 ## Results
 
-Run of 2026-12-27, `signoff sim signoff/sram.toml flow`, every row met:
+Run of 2026-12-27, `sh flow/run.sh` (the flow bench's script, into
+build/flow), every row met:
 
 | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|
-| slow, ss_n40C_1v28 | 1.370 | 1.609 |
-| fast, ff_100C_1v65 | 5.667 | 0.224 |
+| slow, ss_n40C_1v28 | 1.819 | 2.381 |
+| fast, ff_100C_1v65 | 5.665 | 0.398 |
 
 | figure | value |
 |---|---|
-| setup_slack_ns | 1.370 |
-| hold_slack_ns | 0.224 |
+| setup_slack_ns | 1.819 |
+| hold_slack_ns | 0.398 |
 | violations | 0 (router 0, antenna nets 0, flow's deck 0, kit's deck 0) |
 
-The worst setup path is wr_q at the slow corner: hold falls 3.37 ns after
-clk, the we latch takes 3.45 ns from GATE_N to Q, write_gate 0.56 ns and
-write_buffer 0.94 ns into 150 fF. rd_q keeps 2.36 ns, with the read latch
-(3.17 ns) and read_buffer (0.80 ns). The worst hold is the second
-synchronizer stage at the fast corner. The latches' own hold check, which
-the delay chains set, keeps 0.48 ns at the fast corner, close to the
-0.39 ns that input_timing gives on transistors at ff_hot
-(doc/sequencer.md).
+The worst setup path is wr_q at the slow corner: hold falls 3.41 ns after
+clk, the ce latch (dlrtn_2) takes 3.33 ns from GATE_N to Q, write_gate
+0.40 ns and write_buffer 0.74 ns into 150 fF. rd_q keeps 2.18 ns. The worst
+hold is the removal check of the latches' reset, which the second
+synchronizer stage releases on hold's rise, at the fast corner. The
+latches' own hold check, which the delay chains set, keeps 0.44 ns at the
+fast corner, against the 0.66 ns that input_timing gives on transistors at
+ff_hot (doc/sequencer.md).
 
-With hold's fall taken from sf_cold at 1.2 V (4.46 ns, the slowest of the
-locked corners, `signoff sim signoff/sram.toml hold_edges --corner sf_cold`
-on 2026-12-26) instead of at the slow Liberty's own supply and temperature,
-the slow corner still meets setup, by 0.28 ns (OpenSTA with
-`flow/sta.tcl` on the routed netlist above, with that latency).
-
-The whole bench took 97 s of wall time, with the flow on two cores, beside
-three whole-macro runs.
+With inputs arriving 10.5 ns ahead of the edge, the pins' published setup
+(input delay 9.5 ns), the slow corner meets setup: the paths into the
+latches borrow up to 4.14 ns, and every output still settles with 1.08 ns
+to spare on the 0.3 ns margin (rd_q; OpenSTA with `flow/sta.tcl` on the
+routed netlist above).
 
 ## What the flow changes
 
@@ -146,17 +144,14 @@ The delay chains and the latches come out of the flow as synthesized. The
 flow adds cells that the macro's netlist does not have:
 
 - a buf_4 on sync_rstn, which reaches 23 latch resets
-- three clkbuf_16 in the clk tree, for the two synchronizer stages
+
+clk now clocks only the first synchronizer stage, and the flow puts no
+buffer on it.
 
 ## Open problems
 
-- The pins' published setup of 7.5 ns (doc/sequencer.md) comes from the
-  transistor benches at 1.2 V and 0 C. With the inputs changed to arrive
-  7.5 ns before the edge, the slow Liberty corner misses setup by 2.08 ns
-  on wr_q (OpenSTA with `flow/sta.tcl` on the routed netlist above, input
-  delay 12.5 ns). The four delay buffers take 4.8 ns and the latch 3.0 ns
-  there.
-  That corner is at -40 C, below the specification's range, and no kit
-  Liberty lies at 1.2 V or 0 C.
+- No kit Liberty lies at 1.2 V or 0 C, so the pins' setup is taken from
+  the transistor benches (doc/sequencer.md), and the flow's slow corner is
+  at 1.28 V and -40 C.
 - The flow's SPEF comes from OpenRCX with the platform's one rule set,
   used for both corners.
