@@ -302,15 +302,15 @@ def test_error_counting_stimuli_carry_no_step_guard():
 
 # FIRST READS
 
-def qualifier_waves(cycles, edges, time, settle=None):
-    """Ideal qualifiers: each takes its cycle's level a lead ahead of the edge, 1.5 ns by default."""
+def level_waves(cycles, edges, time, names, high, settle=None):
+    """Ideal latched outputs: each takes its cycle's level, high(name, cycle), a lead ahead of the edge, 1.5 ns by default."""
     settle = settle or {}
     waves = {}
-    for name, op in march.QUALIFIERS.items():
+    for name in names:
         wave = np.zeros_like(time)
         level = 0.0
         for k, cycle in enumerate(cycles):
-            target = VDD if cycle.op == op else 0.0
+            target = VDD if high(name, cycle) else 0.0
             if target != level:
                 # A 100 ps ramp whose 90 % (or 10 %) point is the given lead ahead of the edge
                 lead = settle.get((k, name), 1.5e-9)
@@ -318,6 +318,11 @@ def qualifier_waves(cycles, edges, time, settle=None):
                 level = target
         waves[name] = wave
     return waves
+
+
+def qualifier_waves(cycles, edges, time, settle=None):
+    return level_waves(cycles, edges, time, march.QUALIFIERS, lambda name, cycle: cycle.op == march.QUALIFIERS[name],
+                       settle)
 
 
 def test_idle_read_access_takes_only_reads_after_an_idle_cycle():
@@ -356,18 +361,24 @@ def test_q_moves_counts_bits_that_move_outside_reads():
     assert march.q_moves(time, vectors, cycles, VDD, edges) == 1
 
 
+def check_smallest_lead(cycles, vectors, edges, waves, measure, one, other, late):
+    """Leads of 0.4 and 0.8 ns on two outputs in both orders give 0.4 ns; one settling 0.6 ns after its edge gives -0.6 ns."""
+    time = vectors["time"]
+    for first, second in ((one, other), (other, one)):
+        vectors.update(waves(cycles, edges, time, {first: 0.4e-9, second: 0.8e-9}))
+        assert measure(time, vectors, cycles, VDD, edges) == pytest.approx(0.4, abs=0.01)
+    vectors.update(waves(cycles, edges, time, {late: -0.6e-9}))
+    assert measure(time, vectors, cycles, VDD, edges) == pytest.approx(-0.6, abs=0.01)
+
+
 def test_qualifier_lead_is_the_smallest_and_goes_negative_when_late():
     cycles, _ = march.first_read_program()
     vectors, edges = run(cycles)
-    time = vectors["time"]
     read = next(k for k, c in enumerate(cycles) if c.timed and cycles[k - 1].op == "idle")
     write = next(k for k, c in enumerate(cycles) if c.op == "write" and cycles[k - 1].op == "read")
-    for first, second in (((read, "rd_q"), (write, "wr_q")), ((write, "wr_q"), (read, "rd_q"))):
-        vectors.update(qualifier_waves(cycles, edges, time, {first: 0.4e-9, second: 0.8e-9}))
-        assert march.qualifier_lead_ns(time, vectors, cycles, VDD, edges) == pytest.approx(0.4, abs=0.01)
     # rd_q falling 0.6 ns after the edge of the write that follows a read
-    vectors.update(qualifier_waves(cycles, edges, time, {(write, "rd_q"): -0.6e-9}))
-    assert march.qualifier_lead_ns(time, vectors, cycles, VDD, edges) == pytest.approx(-0.6, abs=0.01)
+    check_smallest_lead(cycles, vectors, edges, qualifier_waves, march.qualifier_lead_ns,
+                        (read, "rd_q"), (write, "wr_q"), (write, "rd_q"))
 
 
 def test_qualifier_that_never_settles_fails():
@@ -466,36 +477,23 @@ def test_after_read_access_fails_on_a_wrong_bit():
 
 
 def word_waves(cycles, edges, time, settle=None):
-    """Ideal latched address and data: each takes its cycle's level a lead ahead of the edge, 1.5 ns by default."""
-    settle = settle or {}
-    waves = {}
-    for name in [f"a_l{i}" for i in range(4)] + [f"d_l{i}" for i in range(march.BITS)]:
-        wave = np.zeros_like(time)
-        level = 0.0
-        for k, cycle in enumerate(cycles):
-            value = cycle.address if name.startswith("a") else (cycle.word if cycle.op == "write" else 0)
-            target = VDD if value >> int(name[3:]) & 1 else 0.0
-            if target != level:
-                lead = settle.get((k, name), 1.5e-9)
-                wave += ramp(time, edges[k] - lead - 0.09e-9, 0, target - level)
-                level = target
-        waves[name] = wave
-    return waves
+    """Ideal latched address and data, the data of writes only."""
+    def high(name, cycle):
+        value = cycle.address if name.startswith("a") else (cycle.word if cycle.op == "write" else 0)
+        return bool(value >> int(name[3:]) & 1)
+    names = [f"a_l{i}" for i in range(4)] + [f"d_l{i}" for i in range(march.BITS)]
+    return level_waves(cycles, edges, time, names, high, settle)
 
 
 def test_word_lead_is_the_smallest_and_goes_negative_when_late():
     cycles, _ = march.first_read_program()
     vectors, edges = run(cycles)
-    time = vectors["time"]
     write = next(k for k, c in enumerate(cycles) if c.op == "write" and cycles[k - 1].op == "write")
     read = next(k for k, c in enumerate(cycles) if c.timed and cycles[k - 1].op == "read" and c.address != cycles[k - 1].address)
     changed_address = next(f"a_l{i}" for i in range(4) if (cycles[read].address ^ cycles[read - 1].address) >> i & 1)
     changed_data = next(f"d_l{i}" for i in range(march.BITS) if (cycles[write].word ^ cycles[write - 1].word) >> i & 1)
-    for first, second in (((read, changed_address), (write, changed_data)), ((write, changed_data), (read, changed_address))):
-        vectors.update(word_waves(cycles, edges, time, {first: 0.4e-9, second: 0.8e-9}))
-        assert march.word_lead_ns(time, vectors, cycles, VDD, edges) == pytest.approx(0.4, abs=0.01)
-    vectors.update(word_waves(cycles, edges, time, {(read, changed_address): -0.6e-9}))
-    assert march.word_lead_ns(time, vectors, cycles, VDD, edges) == pytest.approx(-0.6, abs=0.01)
+    check_smallest_lead(cycles, vectors, edges, word_waves, march.word_lead_ns,
+                        (read, changed_address), (write, changed_data), (read, changed_address))
 
 
 def test_word_lead_leaves_out_data_of_reads_and_idle_cycles():

@@ -423,16 +423,20 @@ def first_read_figures(time, vectors, cycles, vdd, edges):
     return {"vbn_error_mv": max(errors, key=abs) * 1e3, "vbn_settled_mv": settled[-1] * 1e3}
 
 
+def access_after_ns(time, vectors, cycles, vdd, edges, follows, kind):
+    """Access time of the timed reads k for which follows(k) holds, the slowest; kind names them."""
+    chosen = [Cycle(c.op, c.address, c.word, c.timed and k > 0 and follows(k)) for k, c in enumerate(cycles)]
+    if not any(cycle.timed for cycle in chosen):
+        raise MarchError(f"the program has no timed read after {kind}")
+    errors, worst, timed = read_figures(time, vectors, chosen, vdd, edges)
+    if errors or timed == 0:
+        raise MarchError(f"the reads after {kind} had {errors} wrong bits and {timed} timed bits")
+    return worst
+
+
 def idle_read_access_ns(time, vectors, cycles, vdd, edges):
     """Access time of the timed reads that follow an idle cycle, the slowest."""
-    after_idle = [Cycle(c.op, c.address, c.word, c.timed and k > 0 and cycles[k - 1].op == "idle")
-                  for k, c in enumerate(cycles)]
-    if not any(cycle.timed for cycle in after_idle):
-        raise MarchError("the program has no timed read after an idle cycle")
-    errors, worst, timed = read_figures(time, vectors, after_idle, vdd, edges)
-    if errors or timed == 0:
-        raise MarchError(f"the reads after an idle cycle had {errors} wrong bits and {timed} timed bits")
-    return worst
+    return access_after_ns(time, vectors, cycles, vdd, edges, lambda k: cycles[k - 1].op == "idle", "an idle cycle")
 
 
 def q_moves(time, vectors, cycles, vdd, edges):
@@ -456,15 +460,9 @@ def q_moves(time, vectors, cycles, vdd, edges):
 
 def after_read_access_ns(time, vectors, cycles, vdd, edges):
     """Access time of the timed reads that follow a read of another row, the slowest."""
-    after_read = [Cycle(c.op, c.address, c.word, c.timed and k > 0 and cycles[k - 1].op == "read"
-                        and cycles[k - 1].address != c.address)
-                  for k, c in enumerate(cycles)]
-    if not any(cycle.timed for cycle in after_read):
-        raise MarchError("the program has no timed read after a read of another row")
-    errors, worst, timed = read_figures(time, vectors, after_read, vdd, edges)
-    if errors or timed == 0:
-        raise MarchError(f"the reads after a read had {errors} wrong bits and {timed} timed bits")
-    return worst
+    return access_after_ns(time, vectors, cycles, vdd, edges,
+                           lambda k: cycles[k - 1].op == "read" and cycles[k - 1].address != cycles[k].address,
+                           "a read of another row")
 
 
 def settle_lead_ns(time, vectors, cycles, vdd, edges, expected):
