@@ -89,50 +89,53 @@ phase of clk, so a clock stopped high draws its current as well.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit 63fd8f7 (2026-12-27, 105 minutes on 8 cores). It ran `signoff run
+commit 33b4b8e (2026-12-27, 115 minutes on 8 cores). It ran `signoff run
 -j 2 signoff/column.toml`, which ended SIGNOFF PASS, beside `signoff run -j
 5 signoff/sram.toml`, which ended SIGNOFF OPEN with its two failures
 (sa_drain_margin and sa_inversion) on the pending list and its three planted
 faults caught. The column periphery is simulated as its extraction
 everywhere except in sa_op, whose own column is built from the schematic
-parts it probes, and every other block is judged on its schematic. "Worst"
+parts it probes, and every other block is judged on its schematic, with the
+sequencer's kit cells extracted. "Worst"
 is the worst of the five corners, or of the corners that the row names.
 doc/datasheet.md has every row at every corner.
 
 | figure | limit | tt | worst | met |
 |---|---|---|---|---|
 | bit errors, checkerboard and inverse | 0 | 0 | 0, every corner | yes |
-| read access time (march) | 8 ns | 1.92 ns | 5.21 ns, sf_cold | yes |
+| read access time (march) | 8 ns | 1.92 ns | 5.23 ns, sf_cold | yes |
 | read-bitline split at sae (column) | at least 90 mV | 354 mV | 163 mV, fs_hot | yes |
 | split at sae, 20 mismatch samples (column) | at least 90 mV | | 135 mV, fs_hot | yes |
-| split at sae in the march | at least 90 mV | 374 mV | 164 mV, fs_hot | yes |
+| split at sae in the march | at least 90 mV | 378 mV | 165 mV, fs_hot | yes |
 | sense-amplifier offset, 3 sigma of 40 samples, extracted, floating bitlines | 30 mV | -13.2, +22.4 mV | +24.1 mV, ff_hot | yes |
 | hold SNM at 1.2 V | at least 200 mV | 505 mV | 400 mV, sf_cold | yes |
-| standby leakage per bit, clk stopped low, ce low, zeros held at q | 10 nA at ff_hot | | 7.71 nA, ff_hot | yes |
-| read energy per word | 6 pJ at tt | 5.53 and 5.55 pJ | tt only | yes |
+| standby leakage per bit, clk stopped low, ce low, zeros held at q | 10 nA at ff_hot | | 7.68 nA, ff_hot | yes |
+| read energy per word | 6 pJ at tt | 5.18 and 5.19 pJ | tt only | yes |
 | write margin at fs_hot | at least 120 mV | | 295 mV | yes |
-| clock to read enable | 0.9 ns | 0.225 ns | 0.80 ns, ss_cold | yes |
+| clock to read enable | 0.9 ns | 0.228 ns | 0.82 ns, ss_cold | yes |
 | sae fall margin after the output latch has captured | at least 0.2 ns | 1.28 ns | 0.97 ns, ff_hot | yes |
 | sense-amplifier tail margin (sa_op) | at least 50 mV | 245 mV | 53 mV, ss_cold | yes |
 | sense-amplifier drain margin (sa_op) | at least 50 mV | 80 mV | 25 mV, fs_hot | no |
 | pair inversion level at sae (sa_op) | 6 to 25 | 20.4 | 8.1 to 25.1, ff_hot | no |
-| all-region margins less sa_op's | within 20 mV | +7.4, -4.9 mV | +7.7 mV, sf_cold | yes |
+| all-region margins less sa_op's | within 20 mV | +7.3, -4.9 mV | +7.7 mV, sf_cold | yes |
 | step on vbn when sae rises | at most 20 mV | 13.4 mV | 17.0 mV, ff_hot | yes |
-| input hold margin at the pins | at least 0.3 ns | 0.67 ns | 0.39 ns, ff_hot | yes |
-| first read after a write or idle cycles, bit errors | 0 | 0 | 0, every corner | yes |
-| vbn at that read against settled, clock restarted after a stop | within 10 mV | -1.7 mV | +2.7 mV, ff_hot | yes |
-| read access time after an idle cycle (first_read) | 8 ns | 1.97 ns | 5.41 ns, sf_cold | yes |
+| input hold margin at the pins | at least 0.3 ns | 0.97 ns | 0.66 ns, ff_hot | yes |
+| bit errors of reads after writes, idle cycles and reads, and of every row read back | 0 | 0 | 0, every corner | yes |
+| vbn at the first reads against settled, clock restarted after a stop | within 10 mV | -3.1 mV | -3.5 mV, sf_cold | yes |
+| read access time after an idle cycle (first_read) | 8 ns | 1.98 ns | 5.42 ns, sf_cold | yes |
+| read access time after a read of another row (first_read) | 8 ns | 1.97 ns | 5.28 ns, sf_cold | yes |
 | bits of q moved in a write or idle cycle, a write after a read among them | 0 | 0 | 0, every corner | yes |
-| qualifiers settled ahead of the rising edge, whole macro | at least 0.3 ns | 5.74 ns | 0.68 ns, ss_cold | yes |
+| qualifiers settled ahead of the rising edge, whole macro, inputs 10.5 ns ahead | at least 0.3 ns | 7.42 ns | 0.39 ns, sf_cold | yes |
+| latched address and data settled ahead of the rising edge, whole macro | at least 0.3 ns | 7.69 ns | 1.21 ns, sf_cold | yes |
 | bit errors, one-hot address test | 0 | 0 | tt only | yes |
 | offset, 3 sigma (stretch) | 20 mV | 22.4 mV | 24.1 mV, ff_hot | no, met at ss_cold and sf_cold only |
 | bit errors at 1.1 V (stretch) | 0 | 0 | tt only | yes |
 | bitline differential left by kickback during the decision | at least 90 mV | 361 mV | 167 mV, fs_hot; 138 mV under mismatch | yes |
-| model access time against a whole-macro transistor read, a read after an idle cycle among them | within 10 % | 2.4 % | 5.2 %, sf_cold | yes |
-| model's split at sae | at least 90 mV | 365 mV | 174 mV, fs_hot | yes |
-| logic bench around the model, failures | 0 | 0 in 517 checks | | yes |
+| model access time against a whole-macro transistor read, a read after an idle cycle among them | within 10 % | 1.9 % | 5.8 %, sf_cold | yes |
+| model's split at sae | at least 90 mV | 366 mV | 174 mV, fs_hot | yes |
+| logic bench around the model, failures | 0 | 0 in 565 checks | | yes |
 | unknown outputs after reset, logic bench | 0 | 0 | | yes |
-| sequencer flow, worst setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | | 1.370 ns setup, 0.224 ns hold | yes |
+| sequencer flow, worst setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | | 1.819 ns setup, 0.398 ns hold | yes |
 | sequencer flow, routing and DRC violations | 0 | | 0 | yes |
 
 The read energy at tt is spent as 0.88 pJ on the read bitlines and

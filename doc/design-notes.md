@@ -725,6 +725,13 @@ With inputs arriving 10.5 ns ahead, the flow's slow Liberty corner meets
 setup with 1.08 ns to spare, where it missed by 2.08 ns at 7.5 ns with the
 earlier sequencer (doc/flow.md).
 
+In the CI run of commit 33b4b8e the march's read energy at tt fell from
+5.53 to 5.18 pJ: decoder and wordlines from 0.69 to 0.47 pJ and the column
+periphery from 2.34 to 2.14 pJ. With inputs valid 10.5 ns ahead, they mostly
+reach the latches by the time hold falls, so the latched address and data
+change about once a cycle, where at 7.5 ns they first took the march's
+inverted word and then the valid one. We have not traced it further.
+
 ## Sign-off run time
 
 The clean-clone CI run of 2026-12-26 took 75 minutes. A whole-macro run
@@ -844,3 +851,11 @@ with ngspice alone on the signoff deck:
   access time from 5.057 to 5.120 ns, the split from 347.5 to 350.7 mV and
   the read energy from 3.556 to 3.569 pJ. The guard agrees with a 50 ps step
   within 0.2 % at ss_cold, so we kept it.
+
+The clean-clone CI run of commit 33b4b8e (2026-12-27), with the sequencer's
+cells extracted, took 6,908 s against the 7,200 s limit: the macro's rows
+6,005 s and its planted faults 807 s. first_read now runs 39 cycles, 905 to
+957 s a corner against 443 to 483 s for 21, and input_timing holds its step
+to 0.1 ns, 254 to 281 s a corner. On this machine the run is within five
+minutes of the limit; the landing CI run of the previous head, cdf6515,
+took 3,597 s.

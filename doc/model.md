@@ -117,18 +117,19 @@ signoff/sram.toml model --corner C`, commit d03604b, 2026-12-27), vos is
 (model/typical.params) come from that run at tt.
 
 With a read after an idle cycle in both the testbench and the macro read,
-the CI run of commit 63fd8f7 (2026-12-27) gave these access times:
+and the sequencer's kit cells extracted, the CI run of commit 33b4b8e
+(2026-12-27) gave these access times:
 
 | corner | model t_access | transistor t_access | error |
 |---|---|---|---|
-| tt | 1.887 | 1.933 | -2.4 % |
-| ss_cold | 4.989 | 5.114 | -2.4 % |
-| ff_hot | 1.344 | 1.361 | -1.2 % |
-| sf_cold | 5.022 | 5.300 | -5.2 % |
-| fs_hot | 3.253 | 3.280 | -0.8 % |
+| tt | 1.888 | 1.925 | -1.9 % |
+| ss_cold | 5.008 | 5.133 | -2.4 % |
+| ff_hot | 1.346 | 1.356 | -0.8 % |
+| sf_cold | 5.035 | 5.345 | -5.8 % |
+| fs_hot | 3.260 | 3.255 | +0.1 % |
 
 The read after the idle cycle was the slowest of the macro's three at
-every corner.
+every corner but tt, where another read was 2 ps slower.
 
 Times are in ns. The model lies within about 2.5 % of the column read that
 it was built from. The rest of the error is the column bench itself, which
