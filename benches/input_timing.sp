@@ -212,10 +212,13 @@ let failures = failures + reset_errors
 * latched output must keep the old word until clk falls. The old word is
 * read 0.5 ns before the source's edge, 1.3 ns before clk's 50 % at sf_cold,
 * because at the slow corners a word latched when hold falls settles only
-* about 1.5 ns ahead of the edge. The qualifiers are
-* gates on ce_l and we_l alone, so they are judged by their settling and by
-* the wordlines. arrival_ns is the new value's 50 % crossing at the latch
-* input after hold's 50 % rise, the smallest over every input that changes.
+* about 1.5 ns ahead of the edge. The qualifiers are not among the 22
+* outputs: rd_q and bias_en follow the latched read, which a nor2b_2 decodes
+* from ce and we ahead of its own delay buffers, and wr_q the ce and we
+* latches. They are judged by their settling and by the wordlines, where a
+* read or write run by a moved qualifier shows. arrival_ns is the new
+* value's 50 % crossing at the latch input after hold's 50 % rise, the
+* smallest over every input that changes.
 let hold_errors = 0
 let hold_glitch = 0
 let arrival = 1

@@ -176,14 +176,9 @@ on 2026-12-27, with inputs valid 10.5 ns ahead, gave:
 | sf_cold | 1.03 | 1.33 | 0.39 | 0.39 | 1.21 |
 
 The least lead of each qualifier is in ns. wr_q's is that of a write after
-a read. At sf_cold it is set by the fall of `hold`, about 4.5 ns after clk
-falls, followed by the ce or we latch and wr_q's driver: with inputs valid
-11 ns ahead it was 0.37 ns, no better. The setup at the pins is therefore
-10.5 ns, and wr_q's 0.09 ns above the row at sf_cold is the sequencer's
-smallest margin; mismatch in its kit cells is not simulated. With inputs
-valid 7.5 ns ahead, the setup published before the cells were extracted,
-idle cycles after a read ran reads and wr_q settled 2.60 ns after the edge
-at ss_cold (doc/design-notes.md). The march and the address test drive
+a read. At sf_cold the fall of `hold` sets it (see Open problems): with
+inputs valid 11 ns ahead it was 0.37 ns, no better. The setup at the pins
+is therefore 10.5 ns. The march and the address test drive
 every input at the same limits, and the release_margin row fails any
 latched input or wr_q that still moves after the wordline of its access
 has fallen.
@@ -268,6 +263,8 @@ instead, the latched word moved 368 times in one run.
   four delay buffers and the latch's own D-to-Q delay, both limited by
   high-Vth pfets, make up the 7.5 ns settle_ns, and wr_q settles only
   0.39 ns ahead of the edge because `hold` falls 4.5 ns after clk and a kit
-  latch then takes over 3 ns to raise its output. More margin there needs a
+  latch then takes over 3 ns to raise its output. Its 0.09 ns above the
+  macro_qualifier_settle row is the sequencer's smallest margin, and
+  mismatch in its kit cells is not simulated. More margin there needs a
   shorter stretch of `hold` at the slow corners, which the release margin at
   ff_hot bounds, or a faster latch than the kit has.
