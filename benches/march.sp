@@ -9,15 +9,17 @@ nakvel_sram16x16 march: preset one pattern, write the other, read it back
 .option bypass=1
 * Trapezoidal integration rang on q and on the supply currents between
 * large steps: with it the access time at ss_cold read 8 % and the read
-* energy 6 % away from a run with a 50 ps step. Gear with the stimulus's
-* step guard in the read windows agrees within 0.2 % (doc/design-notes.md).
+* energy 6 % away from a run with a 50 ps step (doc/design-notes.md).
 .option method=gear
 vphase phase 0 {phase}
 
-* The checker samples each read from the buffered clock edge, so the run
-* goes 2 ns past the last cycle.
+* The step is held to 0.2 ns, as in first_read. Breakpoints every 0.1 ns
+* in each read window gave access times 0.6 to 2.2 % shorter, with a sixth
+* to a third more Newton iterations (doc/design-notes.md). The checker
+* samples each read from the buffered clock edge, so the run goes 2 ns past
+* the last cycle.
 .control
-tran 10n 732n
+tran 0.2n 732n
 write march.raw
 rusage all
 .endc

@@ -296,10 +296,11 @@ README.
      - moderate
      - The march's 10 ns steps and trapezoidal ringing put its access time
        7.5 % high at ss_cold.
-     - Gear integration and a step guard of 0.1 ns in each timed read
-       window.
-     - One phase at tt and at ss_cold against a 50 ps step, in
-       doc/design-notes.md. Status: within 1 % at tt and 0.2 % at ss_cold.
+     - Gear integration and a step held to 0.2 ns.
+     - One phase at tt and at ss_cold against a 50 ps step, and the 0.2 ns
+       bound against breakpoints every 0.1 ns in each read window, in
+       doc/design-notes.md. Status: access 0.6 % (tt) and 2.2 % (ss_cold)
+       longer than with the breakpoints.
    * - C10
      - moderate
      - Benches share no results, so the agreement of the march's split with

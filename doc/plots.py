@@ -31,7 +31,7 @@ ENERGY_SHARES = (("e_precharge_pj", "bitlines and precharge"), ("e_column_pj", "
 SOURCES = {"march": "extracted column", "column": "extracted column", "offset": "extracted column",
            "first_read": "extracted column", "rw": "extracted column", "leakage": "extracted column",
            "input_timing": "schematic", "sa_op": "schematic", "snm": "schematic", "model": "model",
-           "model_blocks": "model", "logic": "logic", "flow": "flow"}
+           "logic": "logic", "flow": "flow"}
 TABLE_START = "<!-- figure table: written by doc/plots.py -->"
 TABLE_END = "<!-- end of figure table -->"
 SIZE = (5.0, 3.2)

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -289,15 +290,16 @@ def test_step_guard_covers_each_timed_read():
     assert f"{march.edge_ns(timed[0]) + 0.3:.3f}n 0" in text
 
 
-def test_error_counting_stimuli_carry_no_step_guard():
+def test_bench_stimuli_carry_no_step_guard():
     cycles, preset = march.onehot_program()
     assert any(cycle.timed for cycle in cycles)
     assert "step_guard" not in march.stimulus(cycles, preset, False, "test", step_guard=False)
     assert "vstep_guard step_guard 0 pwl(" in march.stimulus(cycles, preset, False, "test")
     benches = ROOT / "benches"
-    for name in ("rw_stimulus.sp", "first_read_stimulus.sp"):
+    for name in ("march_stimulus.sp", "rw_stimulus.sp", "first_read_stimulus.sp"):
         assert "step_guard" not in (benches / name).read_text()
-    assert "vstep_guard" in (benches / "march_stimulus.sp").read_text()
+    for name in ("march.sp", "first_read.sp"):
+        assert re.search(r"^tran 0\.2n ", (benches / name).read_text(), re.M)
 
 
 # FIRST READS

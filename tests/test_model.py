@@ -443,13 +443,10 @@ def march_stop(cycles):
     return f"{model.march.edge_ns(len(cycles)) + 2:g}"
 
 
-def test_blocks_leave_out_the_macro_read(monkeypatch, capsys):
+def test_main_prints_the_figures_and_refuses_arguments(monkeypatch, capsys):
     calls = []
-    monkeypatch.setattr(model, "bench", lambda macro=True: calls.append(macro) or {"split_mv": 100.0})
+    monkeypatch.setattr(model, "bench", lambda: calls.append(True) or {"split_mv": 100.0})
     assert model.main([]) == 0
-    assert model.main(["--blocks"]) == 0
-    assert calls == [True, False]
     assert "split_mv = 100" in capsys.readouterr().out
-    assert model.main(["--macro"]) == 2
-    assert model.main(["--blocks", "--blocks"]) == 2
-    assert calls == [True, False]
+    assert model.main(["--blocks"]) == 2
+    assert calls == [True]

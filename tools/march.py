@@ -235,11 +235,14 @@ def idle_program():
 
 
 def write_stimuli(folder):
+    # Only the model bench's short read carries the guard. The march and the
+    # first reads hold their step to 0.2 ns in the deck. The address test and
+    # the first reads count errors: a bit is wrong at the sample point, or its
+    # q crosses outside the 10 ns window, and the few percent of timing that
+    # the guard buys moves neither.
     cycles, preset = march_program(0)
-    (folder / "march_stimulus.sp").write_text(stimulus(cycles, preset, True, "march, phase by the phase parameter"))
-    # The address test and the first reads count errors: a bit is wrong at
-    # the sample point, or its q crosses outside the 10 ns window. The few
-    # percent of timing that the guard buys moves neither, so they carry none.
+    (folder / "march_stimulus.sp").write_text(stimulus(cycles, preset, True, "march, phase by the phase parameter",
+                                                       step_guard=False))
     cycles, preset = onehot_program()
     (folder / "rw_stimulus.sp").write_text(stimulus(cycles, preset, False, "one-hot address test", step_guard=False))
     cycles, preset = idle_program()

@@ -432,7 +432,9 @@ def macro_deck(folder, header, netlist, cycles, preset):
     stimulus[clock[0]] = stimulus[clock[0]].replace(CLOCK_START[0], CLOCK_START[1], 1)
     (folder / "stimulus.sp").write_text("\n".join(stimulus) + "\n")
     stop = march.edge_ns(len(cycles)) + 2
-    # Solver, bypass, gear and the step guard as in the march deck
+    # Solver, bypass and gear as in the march deck. The read keeps the step
+    # guard that the march dropped, because its access time is the model's
+    # reference.
     lines += [f".include {folder / 'stimulus.sp'}", ".option klu", ".option bypass=1", ".option method=gear",
               "vphase phase 0 0", ".control", f"tran 10n {stop:g}n 0 10n", "write macro.raw", "rusage all",
               ".endc", ".end"]
@@ -552,8 +554,8 @@ def environment_value(name):
     return value
 
 
-def bench(macro=True):
-    """The bench's figures; without the macro read, the model's own figures only."""
+def bench():
+    """The bench's figures: the model's, and its error against a whole-macro read."""
     header = Path(environment_value("SIGNOFF_HEADER"))
     netlist = Path(environment_value("SIGNOFF_NETLIST"))
     folder = Path(environment_value("SIGNOFF_DIR"))
@@ -561,7 +563,7 @@ def bench(macro=True):
     for path in (header, netlist, KIT_CELLS, *(ROOT / name for name in MACRO_INCLUDES)):
         if not path.exists():
             raise ModelError(f"{path} does not exist")
-    stage_names = ("column", "capacitance", "offset", "model") + (("macro",) if macro else ())
+    stage_names = ("column", "capacitance", "offset", "model", "macro")
     stages = {name: folder / name for name in stage_names}
     for stage in stages.values():
         stage.mkdir(exist_ok=True)
@@ -594,27 +596,25 @@ def bench(macro=True):
         "split_mv": split,
         "t_access_ns": t_model,
     })
-    if macro:
-        cycles, preset = macro_program()
-        deck = macro_deck(stages["macro"], header, netlist, cycles, preset)
-        run_ngspice(deck, stages["macro"] / "macro.raw")
-        t_transistor, t_idle = read_macro(stages["macro"] / "macro.raw", cycles, preset)
-        figures.update({
-            "t_access_transistor_ns": t_transistor,
-            "t_access_idle_transistor_ns": t_idle,
-            "access_err_pct": 100 * abs(t_model - t_transistor) / t_transistor,
-            "access_model_less_transistor_pct": 100 * (t_model - t_transistor) / t_transistor,
-        })
+    cycles, preset = macro_program()
+    deck = macro_deck(stages["macro"], header, netlist, cycles, preset)
+    run_ngspice(deck, stages["macro"] / "macro.raw")
+    t_transistor, t_idle = read_macro(stages["macro"] / "macro.raw", cycles, preset)
+    figures.update({
+        "t_access_transistor_ns": t_transistor,
+        "t_access_idle_transistor_ns": t_idle,
+        "access_err_pct": 100 * abs(t_model - t_transistor) / t_transistor,
+        "access_model_less_transistor_pct": 100 * (t_model - t_transistor) / t_transistor,
+    })
     return figures
 
 
 def main(argv):
-    if argv not in ([], ["--blocks"]):
-        print("python3 tools/model.py [--blocks] runs as the signoff command bench 'model', or with --blocks as "
-              "'model_blocks', which leaves out the whole-macro read", file=sys.stderr)
+    if argv:
+        print("python3 tools/model.py runs as the signoff command bench 'model' and takes no arguments", file=sys.stderr)
         return 2
     try:
-        figures = bench(macro=not argv)
+        figures = bench()
     except (ModelError, offset.OffsetError, march.MarchError, rawfile.RawError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

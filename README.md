@@ -141,9 +141,10 @@ doc/datasheet.md has every row at every corner.
 The read energy at tt is spent as 0.88 pJ on the read bitlines and
 precharge, 2.34 pJ in the column periphery, 0.69 pJ in the decoder and
 wordline drivers, 1.48 pJ in control_driver and the delay line and 0.12 pJ
-in the bias (march, phase 0). The march integrates with gear and a step
-guard in each read window; against a run with a 50 ps step its figures
-agree within 1 % (doc/design-notes.md).
+in the bias (march, phase 0). The march integrates with gear and holds
+its step to 0.2 ns; against a run with breakpoints every 0.1 ns through
+each read window it reads access times 0.6 % (tt) and 2.2 % (ss_cold)
+longer (doc/design-notes.md).
 
 The rows that are not met and the crossings' misses (doc/corners.md) are
 listed with their reasons in `signoff/pending`. Three items stay open. The

@@ -859,3 +859,55 @@ cells extracted, took 6,908 s against the 7,200 s limit: the macro's rows
 to 0.1 ns, 254 to 281 s a corner. On this machine the run is within five
 minutes of the limit; the landing CI run of the previous head, cdf6515,
 took 3,597 s.
+
+The landing CI run of 33b4b8e stopped at its 7,200 s limit. Its macro rows
+took 6,164 s, about as long as ours, and its planted faults did not
+finish. We cut the macro's configuration where no row loses a corner or a
+sample:
+
+- The march holds its step to 0.2 ns, as first_read does, in place of the
+  step guard. Phase 0 (`signoff sim signoff/sram.toml march --corner C
+  --at phase=0`, 2026-12-28) against the CI run of 33b4b8e:
+
+  | corner | Newton iterations | t_access_ns | split_mv | e_read_pj | release_margin_ns |
+  |---|---|---|---|---|---|
+  | tt | 34,216 against 39,682 | 1.937 against 1.925 | 376.6 against 378.4 | 5.150 against 5.179 | 1.138 against 1.138 |
+  | ss_cold | 28,964 against 39,132 | 5.166 against 5.056 | 351.2 against 348.2 | 3.484 against 3.474 | 4.590 against 4.568 |
+  | ff_hot | 33,076 against 38,103 | 1.361 against 1.353 | 395.4 against 393.0 | 5.937 against 5.945 | 0.791 against 0.791 |
+  | sf_cold | 31,350 against 41,626 | 5.294 against 5.219 | 534.4 against 541.6 | 3.401 against 3.387 | 4.635 against 4.660 |
+
+  Access times read 0.6 to 2.2 % longer, on the safe side of their rows;
+  splits, read energy and release margins moved by 1.3 % or less. The model
+  bench's short read keeps the guard, because its access time is the
+  reference of model_access.
+- model_blocks is gone. It repeated the model bench's column, capacitance
+  and offset runs at every corner (941 s of run time in the CI run of
+  33b4b8e) so that the
+  half-width read-stack fault could run without a whole-macro read, and
+  that fault ran its five corners two at a time after the rows (807 s with
+  the others). model_split reads the model bench again, and the fault is
+  aimed at bl_split, the column bench's split, which fell to 77.8 mV at
+  fs_hot on a patched copy (`signoff sim signoff/sram.toml column --corner
+  fs_hot`).
+- The first reads' rows come first among the project's rows: in the CI
+  run of 33b4b8e signoff started the runs in the order of the rows, and
+  the first reads, the project's longest runs, started among the last.
+
+We tried and dropped:
+
+- A 0.1 ns bound in the march: 10,289 time points at tt against the
+  guard's 9,592, and the access time at ss_cold 1.2 % long.
+- trtol = 2 in the march without the guard: 11,124 and 10,600 time points
+  at tt and ss_cold, more than the guard.
+- Trapezoidal integration with the 0.2 ns bound: 23,067 Newton iterations
+  at ss_cold, but the split read 3.5 % high.
+- Breakpoints every 0.1 ns through each clock edge's events in the column
+  bench, with a 0.1 ns bound elsewhere: half the time points, but the split
+  at tt read 1.5 % low, and the model bench's copy of the deck stopped at
+  20.5 ns with a time step too small.
+- KLU in the column bench: the same figures on samples 1 and 2 of the
+  drawn column's configuration at ss_cold, in 82 and 84 s against 88 and
+  89 s, but the model bench's copy of the deck, with its ammeters on the
+  read stacks, stopped at its first time point at tt with a time step too
+  small. With device bypass as well the samples took 60 and 63 s, and the
+  same copy stopped the same way at ss_cold.

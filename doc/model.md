@@ -65,8 +65,9 @@ testbench writes four words and reads them back, each read the complement of
 the one before and the second after an idle cycle, and takes the worst time
 from the clock edge to the last bit of q. The bench then makes a short
 transistor read of the whole macro: the march's preset, three idle cycles, a
-priming read, a timed read, an idle cycle and two more timed reads, with the
-march's step guard, timed as the march times its reads. The read after the
+priming read, a timed read, an idle cycle and two more timed reads. Its
+stimulus carries a step guard, breakpoints every 0.1 ns through each timed
+read window, and it is timed as the march times its reads. The read after the
 idle cycle is the one whose read qualifier rises from the latched read
 rather than staying high. The clock
 starts high, so that the operating point holds the bias on, as in the column
@@ -79,12 +80,7 @@ bench. The macro's wake-up is the first_read bench's.
 | t_access_idle_transistor_ns | the whole macro's read after the idle cycle alone |
 | access_err_pct | their difference over the transistors' figure, unsigned (row model_access, at most 10 %) |
 | access_model_less_transistor_pct | the same, signed |
-| split_mv | the model's split (row model_split, at least 90 mV, read from model_blocks) |
-
-`python3 tools/model.py --blocks` is the bench model_blocks: the same runs
-without the whole-macro read, so it prints neither t_access_transistor_ns
-nor the errors. The model_split row and its planted fault read it, which
-keeps whole-macro runs out of the fault.
+| split_mv | the model's split (row model_split, at least 90 mV) |
 
 The bench also prints each parameter, the capacitance of both read bitlines,
 the column's own split, sense time and access time, and tau_growth_ns. It
@@ -141,8 +137,9 @@ the coupling of the wordline and sae onto the bitlines.
 ## Planted fault
 
 tests/faults/read_stack_half_width.patch draws the bitcell's read stack at
-half width. At fs_hot I_read falls from 13.9 to 6.0 uA and C_bl from 28.0
-to 23.5 fF, so the model's split falls from 174.6 to 84.6 mV and the
-model_split row fails (the column's own split fell to 69 mV). It was run
-by hand on a patched copy at fs_hot; CI runs it at every corner with
-model_blocks.
+half width. CI aims it at bl_split, the column bench's split, which needs
+no whole-macro run: on a patched copy the split fell to 77.8 mV at fs_hot
+(`signoff sim signoff/sram.toml column --corner fs_hot`, 2026-12-28). The
+model follows it. In the CI run of 33b4b8e, where the fault ran the
+model's block runs at every corner, the model's split fell to 85.7 mV at
+fs_hot, below the model_split row; that run is not repeated.
