@@ -77,15 +77,14 @@ where the covering part is not built yet, the case is on the pending list
      - serious
      - 4,400 devices over 64 cycles at 600 to 1,000 time points a cycle
        would take 29 to 57 minutes a corner.
-     - The march runs in two halves, with no global maximum step, saving
-       only the nodes that its figures need. Its minutes are set from the
-       measured ss_cold time.
-     - Status: under ngspice's default solver one phase
-       took 1,735 s of analysis at ss_cold. Under KLU, with the array preset
-       by switches and device bypass, in the sign-off run phase 0 at
-       ss_cold took 274 s of analysis (3,660 time points, 2,984 accepted)
-       and 298 s in all, with five runs side by side; the ten march runs
-       took 278 to 313 s. The bench's limit is 20 minutes a run.
+     - The march runs in two halves under KLU, with the array preset by
+       switches, device bypass and the step held to 0.2 ns, saving only
+       the nodes that its figures need. Its minutes are set from measured
+       times.
+     - Status: in the CI run of c442df3 the ten march runs took 959 to
+       1,226 s, five side by side, and the whole run 6,216 s of CI's
+       7,200 s (doc/design-notes.md, Sign-off run time). The bench's limit
+       is 30 minutes a run.
    * - R6
      - serious
      - The kit's threshold mismatch carries a geometry factor of 1.3 to 4 at

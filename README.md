@@ -89,7 +89,7 @@ phase of clk, so a clock stopped high draws its current as well.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit 33b4b8e (2026-12-27, 115 minutes on 8 cores). It ran `signoff run
+commit c442df3 (2026-12-28, 104 minutes on 8 cores). It ran `signoff run
 -j 2 signoff/column.toml`, which ended SIGNOFF PASS, beside `signoff run -j
 5 signoff/sram.toml`, which ended SIGNOFF OPEN with its two failures
 (sa_drain_margin and sa_inversion) on the pending list and its three planted
@@ -103,14 +103,14 @@ doc/datasheet.md has every row at every corner.
 | figure | limit | tt | worst | met |
 |---|---|---|---|---|
 | bit errors, checkerboard and inverse | 0 | 0 | 0, every corner | yes |
-| read access time (march) | 8 ns | 1.92 ns | 5.23 ns, sf_cold | yes |
+| read access time (march) | 8 ns | 1.94 ns | 5.31 ns, sf_cold | yes |
 | read-bitline split at sae (column) | at least 90 mV | 354 mV | 163 mV, fs_hot | yes |
 | split at sae, 20 mismatch samples (column) | at least 90 mV | | 135 mV, fs_hot | yes |
-| split at sae in the march | at least 90 mV | 378 mV | 165 mV, fs_hot | yes |
+| split at sae in the march | at least 90 mV | 377 mV | 167 mV, fs_hot | yes |
 | sense-amplifier offset, 3 sigma of 40 samples, extracted, floating bitlines | 30 mV | -13.2, +22.4 mV | +24.1 mV, ff_hot | yes |
 | hold SNM at 1.2 V | at least 200 mV | 505 mV | 400 mV, sf_cold | yes |
 | standby leakage per bit, clk stopped low, ce low, zeros held at q | 10 nA at ff_hot | | 7.68 nA, ff_hot | yes |
-| read energy per word | 6 pJ at tt | 5.18 and 5.19 pJ | tt only | yes |
+| read energy per word | 6 pJ at tt | 5.15 and 5.16 pJ | tt only | yes |
 | write margin at fs_hot | at least 120 mV | | 295 mV | yes |
 | clock to read enable | 0.9 ns | 0.228 ns | 0.82 ns, ss_cold | yes |
 | sae fall margin after the output latch has captured | at least 0.2 ns | 1.28 ns | 0.97 ns, ff_hot | yes |
@@ -138,9 +138,9 @@ doc/datasheet.md has every row at every corner.
 | sequencer flow, worst setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | | 1.819 ns setup, 0.398 ns hold | yes |
 | sequencer flow, routing and DRC violations | 0 | | 0 | yes |
 
-The read energy at tt is spent as 0.88 pJ on the read bitlines and
-precharge, 2.34 pJ in the column periphery, 0.69 pJ in the decoder and
-wordline drivers, 1.48 pJ in control_driver and the delay line and 0.12 pJ
+The read energy at tt is spent as 0.91 pJ on the read bitlines and
+precharge, 2.12 pJ in the column periphery, 0.47 pJ in the decoder and
+wordline drivers, 1.53 pJ in control_driver and the delay line and 0.13 pJ
 in the bias (march, phase 0). The march integrates with gear and holds
 its step to 0.2 ns; against a run with breakpoints every 0.1 ns through
 each read window it reads access times 0.6 % (tt) and 2.2 % (ss_cold)

@@ -25,7 +25,7 @@ buffers, which are kit buf_2 cells too, are simulated from the kit's own
 layouts, extracted with their junction areas and internal wiring.
 
 Unless a figure names another run, it comes from the CI run of `.ci/run`
-on a clean clone of commit 33b4b8e (2026-12-27), with the drawn column's
+on a clean clone of commit c442df3 (2026-12-28), with the drawn column's
 shielded input tracks and the offset bench's floating bitlines.
 
 ## Pins
@@ -66,7 +66,7 @@ a sky130_fd_sc_hd buf_2 from a 100 ps edge.
 |---|---|---|
 | input setup (ce, we, a, d) | 10.5 ns | the qualifiers then settle 0.72 ns ahead of the edge at ss_cold and 0.39 ns at sf_cold in the whole macro, and the latched address and data 1.66 and 1.21 ns (first_read) |
 | input hold | 0 ns | inputs may change at the rising edge; at least 0.66 ns of margin, ff_hot (input_timing) |
-| read access time, clk to q | 8 ns max | 5.23 ns at sf_cold, 1.92 ns at tt (march, extracted column); 5.42 ns at sf_cold for a read after an idle cycle and 5.28 ns for a read after a read of another row (first_read) |
+| read access time, clk to q | 8 ns max | 5.31 ns at sf_cold, 1.94 ns at tt (march, extracted column); 5.42 ns at sf_cold for a read after an idle cycle and 5.28 ns for a read after a read of another row (first_read) |
 | q held | until the next read | writes and idle cycles leave q unchanged: no bit of q moves by more than 10 % of vdd through writes and idle cycles after reads (first_read, every corner) |
 
 A read is latched on the rising edge and its word appears on q within the
@@ -97,13 +97,13 @@ full high phase.
 
 | figure | limit | tt | worst | from |
 |---|---|---|---|---|
-| read access time | 8 ns | 1.92 ns | 5.23 ns, sf_cold | extracted column |
+| read access time | 8 ns | 1.94 ns | 5.31 ns, sf_cold | extracted column |
 | model access time against transistors | within 10 % | 1.9 % | 5.8 %, sf_cold | model |
 | read-bitline split at sae | at least 90 mV | 354 mV | 163 mV, fs_hot | extracted column |
 | sense-amplifier offset, 3 sigma of 40 samples | 30 mV | -13.2 and +22.4 mV | +24.1 mV, ff_hot | extracted column |
 | hold static noise margin at 1.2 V | at least 200 mV | 505 mV | 400 mV, sf_cold | schematic |
 | standby leakage per bit, clk stopped low, ce low | 10 nA at ff_hot | | 7.68 nA | extracted column |
-| read energy per word, sequencer excluded | 6 pJ at tt | 5.18 and 5.19 pJ | tt only | extracted column |
+| read energy per word, sequencer excluded | 6 pJ at tt | 5.15 and 5.16 pJ | tt only | extracted column |
 
 ![Read access time by corner](access_by_corner.png)
 
@@ -128,7 +128,7 @@ the bitcell must meet (doc/colperiph_layout.md).
 <!-- figure table: written by doc/plots.py -->
 
 Every row of signoff/sram.toml and signoff/column.toml as measured by the
-CI run of `.ci/run` on a clean clone of commit 33b4b8e (2026-12-27, 115
+CI run of `.ci/run` on a clean clone of commit c442df3 (2026-12-28, 104
 minutes on 8 cores). Each cell gives the value at that corner, or the least
 and greatest where the row has several (phases, supplies, mismatch samples,
 or the two ends of a 3-sigma spread). A stretch row gates nothing.
@@ -137,12 +137,12 @@ or the two ends of a 3-sigma spread). A stretch row gates nothing.
 |---|---|---|---|---|---|---|---|---|
 | function_tt | at most 0 | bits | 0 |  |  |  |  | extracted column |
 | function | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column |
-| access_time | at most 8 | ns | 1.92 to 1.93 | 5.06 | 1.35 to 1.36 | 5.22 to 5.23 | 3.26 | extracted column |
+| access_time | at most 8 | ns | 1.94 | 5.16 to 5.17 | 1.36 | 5.29 to 5.31 | 3.32 | extracted column |
 | sa_offset | at least -30 and at most 30 | mV | -13.2 to 22.4 | -12.4 to 19.2 | -13.1 to 24.1 | -12.5 to 19.1 | -12.4 to 20.9 | extracted column |
 | bl_split | at least 90 | mV | 354 | 326 | 369 | 479 | 163 | extracted column |
 | hold_snm | at least 200 | mV | 505 | 534 | 487 | 400 | 512 | schematic |
 | standby_leakage | at most 10 | nA |  |  | 7.68 |  |  | extracted column |
-| read_energy | at most 6 | pJ | 5.18 to 5.19 |  |  |  |  | extracted column |
+| read_energy | at most 6 | pJ | 5.15 to 5.16 |  |  |  |  | extracted column |
 | model_access | at most 10 | % | 1.92 | 2.44 | 0.758 | 5.79 | 0.139 | model |
 | logic_bench | at most 0 | checks | 0 |  |  |  |  | logic |
 | logic_reset | at most 0 | outputs | 0 |  |  |  |  | logic |
@@ -151,6 +151,14 @@ or the two ends of a 3-sigma spread). A stretch row gates nothing.
 | flow_drc | at most 0 | violations | 0 |  |  |  |  | flow |
 | sa_offset_stretch (stretch) | at least -20 and at most 20 | mV | -13.2 to 22.4 | -12.4 to 19.2 | -13.1 to 24.1 | -12.5 to 19.1 | -12.4 to 20.9 | extracted column |
 | low_vdd_rw (stretch) | at most 0 | bits | 0 |  |  |  |  | extracted column |
+| first_read_errors | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column |
+| idle_read_access | at most 8 | ns | 1.98 | 5.24 | 1.39 | 5.42 | 3.44 | extracted column |
+| read_after_read_access | at most 8 | ns | 1.97 | 5.15 | 1.39 | 5.28 | 3.39 | extracted column |
+| q_steady | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column |
+| macro_qualifier_settle | at least 0.3 | ns | 7.42 | 0.723 | 8.16 | 0.388 | 5.54 | extracted column |
+| macro_word_settle | at least 0.3 | ns | 7.69 | 1.66 | 8.33 | 1.21 | 6.21 | extracted column |
+| first_read_bias | at least -10 and at most 10 | mV | -3.13 | -3.16 | -2.42 | -3.54 | -2.93 | extracted column |
+| address_tt | at most 0 | bits | 0 |  |  |  |  | extracted column |
 | input_hold | at least 0.3 | ns | 0.968 | 4.69 | 0.659 | 4.3 | 1.76 | schematic |
 | qualifier_settle | at least 0.3 | ns | 7.5 | 0.959 | 8.23 | 0.67 | 5.74 | schematic |
 | launch_failures | at most 0 | checks | 0 | 0 | 0 | 0 | 0 | schematic |
@@ -159,23 +167,15 @@ or the two ends of a 3-sigma spread). A stretch row gates nothing.
 | sense_enable_once | at least 1 and at most 1 | rises | 1 | 1 | 1 | 1 | 1 | extracted column |
 | sae_fall_margin | at least 0.2 | ns | 1.28 | 5.6 | 0.972 | 5.65 | 2.8 | extracted column |
 | bl_decision | at least 90 | mV | 361 | 334 | 375 | 490 | 167 | extracted column |
-| march_split | at least 90 | mV | 378 | 348 | 393 | 541 to 542 | 165 | extracted column |
-| access_budget | at most 6.5 | ns |  | 5.06 |  | 5.22 to 5.23 |  | extracted column |
-| wordline_glitch | at most 100 | mV | 7.73 | 3.17 to 3.18 | 9.09 to 9.4 | 4.16 to 4.37 | 5.66 to 5.76 | extracted column |
-| release_margin | at least 0.3 | ns | 1.14 | 4.57 | 0.784 to 0.791 | 4.53 to 4.66 | 2.24 | extracted column |
+| march_split | at least 90 | mV | 377 to 379 | 351 | 395 | 534 | 167 | extracted column |
+| access_budget | at most 6.5 | ns |  | 5.16 to 5.17 |  | 5.29 to 5.31 |  | extracted column |
+| wordline_glitch | at most 100 | mV | 7.73 | 3.16 to 3.18 | 9.4 to 9.47 | 4.32 | 5.66 to 5.82 | extracted column |
+| release_margin | at least 0.3 | ns | 1.14 | 4.59 | 0.784 to 0.791 | 4.63 to 4.64 | 2.25 | extracted column |
 | timed_bits | at least 256 and at most 256 | bits | 256 | 256 | 256 | 256 | 256 | extracted column |
-| address_tt | at most 0 | bits | 0 |  |  |  |  | extracted column |
 | sa_source_margin | at least 50 | mV | 245 | 53 | 286 | 121 | 60.8 | schematic |
 | sa_drain_margin | at least 50 | mV | 80.1 | 29.2 | 114 | 29.9 | 25 | schematic |
 | acm_source_agreement | at least -20 and at most 20 | mV | 7.32 | 5.97 | -2 | 7.7 | -3.72 | schematic |
 | acm_drain_agreement | at least -20 and at most 20 | mV | -4.92 | -6.1 | -2.19 | -5.89 | -3.17 | schematic |
-| first_read_errors | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column |
-| idle_read_access | at most 8 | ns | 1.98 | 5.24 | 1.39 | 5.42 | 3.44 | extracted column |
-| read_after_read_access | at most 8 | ns | 1.97 | 5.15 | 1.39 | 5.28 | 3.39 | extracted column |
-| q_steady | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column |
-| macro_qualifier_settle | at least 0.3 | ns | 7.42 | 0.723 | 8.16 | 0.388 | 5.54 | extracted column |
-| macro_word_settle | at least 0.3 | ns | 7.69 | 1.66 | 8.33 | 1.21 | 6.21 | extracted column |
-| first_read_bias | at least -10 and at most 10 | mV | -3.13 | -3.16 | -2.42 | -3.54 | -2.93 | extracted column |
 | bias_step | at most 20 | mV | 13.4 | 7.39 | 17 | 8.84 | 8.13 | extracted column |
 | sa_inversion | at least 6 and at most 25 |  | 20.4 | 11.2 | 25.1 | 8.14 | 11.2 | schematic |
 | model_split | at least 90 | mV | 366 | 344 | 366 | 497 | 174 | model |

@@ -911,3 +911,17 @@ We tried and dropped:
   read stacks, stopped at its first time point at tt with a time step too
   small. With device bypass as well the samples took 60 and 63 s, and the
   same copy stopped the same way at ss_cold.
+
+The clean-clone CI run of c442df3 (2026-12-28, this machine) took 6,216 s:
+the macro's rows 5,549 s, its planted faults 577 s and the drawn column's
+rows 3,969 s. The ten march runs took 959 to 1,226 s, against 1,216 to
+1,451 s in the run of 33b4b8e. The half-width read-stack fault ran the
+column bench at its five corners two at a time, 190 to 200 s each. The
+address test at tt, whose row came after the march's, started 4,665 s into
+the macro's rows and ended last, at 5,531 s, about 320 s after every other
+run. Its row now follows the first reads' (commit e3de79d); no full CI run
+has been made with that order. The run is 984 s inside the limit, so it
+would pass on a machine up to about 16 % slower than this one. What is left
+is what this section says above: each whole-macro run holds about 4.1 GB,
+which caps the macro's configuration at five slots, and the ten march runs
+alone took 10,755 s of them.

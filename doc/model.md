@@ -113,8 +113,8 @@ signoff/sram.toml model --corner C`, commit d03604b, 2026-12-27), vos is
 (model/typical.params) come from that run at tt.
 
 With a read after an idle cycle in both the testbench and the macro read,
-and the sequencer's kit cells extracted, the CI run of commit 33b4b8e
-(2026-12-27) gave these access times:
+and the sequencer's kit cells extracted, the CI runs of commits 33b4b8e
+(2026-12-27) and c442df3 (2026-12-28) gave these access times:
 
 | corner | model t_access | transistor t_access | error |
 |---|---|---|---|
