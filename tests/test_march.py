@@ -285,7 +285,7 @@ def test_step_guard_covers_each_timed_read():
         assert np.diff(inside) == pytest.approx(0.1)
     idle, _ = march.idle_program()
     assert march.guard_times(idle) == []
-    text = march.stimulus(cycles, [0] * march.ROWS, True, "test")
+    text = march.stimulus(cycles, [0] * march.ROWS, True, "test", step_guard=True)
     assert "vstep_guard step_guard 0 pwl(" in text
     assert f"{march.edge_ns(timed[0]) + 0.3:.3f}n 0" in text
 
@@ -293,8 +293,8 @@ def test_step_guard_covers_each_timed_read():
 def test_bench_stimuli_carry_no_step_guard():
     cycles, preset = march.onehot_program()
     assert any(cycle.timed for cycle in cycles)
-    assert "step_guard" not in march.stimulus(cycles, preset, False, "test", step_guard=False)
-    assert "vstep_guard step_guard 0 pwl(" in march.stimulus(cycles, preset, False, "test")
+    assert "step_guard" not in march.stimulus(cycles, preset, False, "test")
+    assert "vstep_guard step_guard 0 pwl(" in march.stimulus(cycles, preset, False, "test", step_guard=True)
     benches = ROOT / "benches"
     for name in ("march_stimulus.sp", "rw_stimulus.sp", "first_read_stimulus.sp"):
         assert "step_guard" not in (benches / name).read_text()

@@ -425,7 +425,7 @@ def macro_deck(folder, header, netlist, cycles, preset):
     lines = ["* model bench: short read of the whole macro", *includes(header, netlist)]
     lines += [f".include {own_copy(ROOT / path, netlist, folder)}" for path in MACRO_INCLUDES]
     lines += [line for line in harness if not line.lower().startswith(".include")]
-    stimulus = march.stimulus(cycles, preset, False, "model bench's short read").splitlines()
+    stimulus = march.stimulus(cycles, preset, False, "model bench's short read", step_guard=True).splitlines()
     clock = [k for k, line in enumerate(stimulus) if line.startswith("vclk_source ") and CLOCK_START[0] in line]
     if len(clock) != 1:
         raise ModelError("the march's stimulus has no clock source starting low")
